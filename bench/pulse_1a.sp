@@ -1,0 +1,30 @@
+* pulse_1a: 1 A TLP pulse on the unpowered clamp, both modes
+* ----------------------------------------------------------------------------
+* pulse_1a.sp  1 A pulse, 10 ns rise, unpowered clamp
+* ----------------------------------------------------------------------------
+
+.include ../netlist/railclamp.spice
+.include ../netlist/clamp_array.spice
+
+* TLP line, 52.5 V behind 50 ohm
+vtlps   tlps 0 pwl(0 0 10n 52.5 110n 52.5 120n 0)
+rtlps   tlps vdds 50
+vtlpf   tlpf 0 pwl(0 0 10n 52.5 110n 52.5 120n 0)
+rtlpf   tlpf vddf 50
+
+* standard mode with MODE open, fast mode with MODE at VDD
+xstd    vdds 0 modes railclamp
+xfast   vddf 0 vddf  railclamp
+
+.control
+set num_threads=1
+save vdds vddf xstd.gate xfast.gate
+tran 10p 140n 0 20p
+meas tran vdd_peak_std_v  max v(vdds)
+meas tran vdd_peak_fast_v max v(vddf)
+meas tran t_vdd_1v_std_ns  when v(vdds)=1 rise=1
+meas tran t_gate_on_std_ns when v(xstd.gate)=0.6 rise=1
+meas tran t_vdd_1v_fast_ns  when v(vddf)=1 rise=1
+meas tran t_gate_on_fast_ns when v(xfast.gate)=0.6 rise=1
+.endc
+.end
