@@ -6,9 +6,12 @@ PYTHON  ?= python3
 CONFIG  := signoff/railclamp.toml
 BENCHES := idd pulse_1a pulse_vf pulse_powered ontime ramp_fast glitch
 
-.PHONY: all netlists sim test pytest signoff pending char set-trip clean
+.PHONY: all setup netlists sim test pytest signoff pending char set-trip clean
 
 all: netlists
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ============================================================================
 # Generated netlists
@@ -23,7 +26,7 @@ netlist/clamp_array.spice: scripts/gen_clamp_array.py
 # Simulation at tt
 # ============================================================================
 
-sim: netlists
+sim: setup netlists
 	@set -e; for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off'; \
 	done
@@ -33,7 +36,7 @@ sim: netlists
 # ============================================================================
 
 # The open items are printed whatever the verdict, then the verdict's status is kept.
-test: netlists pytest
+test: setup netlists pytest
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

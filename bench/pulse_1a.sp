@@ -22,9 +22,15 @@ save vdds vddf xstd.gate xfast.gate
 tran 10p 140n 0 20p
 meas tran vdd_peak_std_v  max v(vdds)
 meas tran vdd_peak_fast_v max v(vddf)
-meas tran t_vdd_1v_std_ns  when v(vdds)=1 rise=1
-meas tran t_gate_on_std_ns when v(xstd.gate)=0.6 rise=1
-meas tran t_vdd_1v_fast_ns  when v(vddf)=1 rise=1
-meas tran t_gate_on_fast_ns when v(xfast.gate)=0.6 rise=1
+* turn-on window, gate against the array threshold of about 0.6 V
+meas tran vdd_1v_std   when v(vdds)=1 rise=1
+meas tran gate_on_std  when v(xstd.gate)=0.6 rise=1
+meas tran vdd_1v_fast  when v(vddf)=1 rise=1
+meas tran gate_on_fast when v(xfast.gate)=0.6 rise=1
+let t_vdd_1v_std_ns   = vdd_1v_std*1e9
+let t_gate_on_std_ns  = gate_on_std*1e9
+let t_vdd_1v_fast_ns  = vdd_1v_fast*1e9
+let t_gate_on_fast_ns = gate_on_fast*1e9
+print t_vdd_1v_std_ns t_gate_on_std_ns t_vdd_1v_fast_ns t_gate_on_fast_ns
 .endc
 .end

@@ -1,0 +1,56 @@
+==========================================
+railclamp device choice: oxide and length
+==========================================
+
+1 Array
+=======
+
+The clamp array is built from thick-oxide ``sg13_hv_nmos`` at the minimum
+length of 0.45 um. The thin-oxide device drives five times the current per um,
+but at ff_hot it leaks 170 to 1000 times more, and no length of it brings the
+array under its share of the 5 uA standby budget. The figures below come from
+``make char`` (``char/characterise.py``, one ngspice run per corner on the
+transistors, W = 10 um in two fingers of 5 um), read from
+``build/char/devices.csv``.
+
+The next table gives the figures per um of width.
+
+============  =====  ==============  ===================  ===================  ============
+Device        L um   Ioff ff_hot     Ion ss_hot 1.08 V    Ion ss_hot 2.2 V     Cgg tt
+                     nA/um           mA/um                mA/um                fF/um
+============  =====  ==============  ===================  ===================  ============
+sg13_lv_nmos  0.13   10.44           0.249                1.015                1.79
+sg13_lv_nmos  0.30   51.37           0.186                0.750                3.94
+sg13_lv_nmos  0.50   62.23           0.130                0.540                6.46
+sg13_hv_nmos  0.45   0.0615          0.0209               0.195                2.34
+sg13_hv_nmos  0.60   0.0157          0.0143               0.142                2.97
+sg13_lv_pmos  0.13   12.54           0.115                0.562                1.55
+sg13_lv_pmos  0.30   1.95            0.0488               0.256                3.77
+sg13_hv_pmos  0.40   0.109           0.0087               0.0741               1.93
+sg13_hv_pmos  0.60   0.0484          0.0050               0.0448               2.79
+============  =====  ==============  ===================  ===================  ============
+
+Note that the thin NMOS leaks more at longer L in these models, so a longer
+thin device is no way out. With the gate at VDD, 1 A at 2.2 V at ss_hot needs
+5100 um of ``sg13_hv_nmos`` at L = 0.45 um. The array holds 6400 um (16 units
+of 400 um in 40 fingers of 10 um), which leaves room for the bus and the
+overshoot and leaks about 0.39 uA at ff_hot. Its gate is 15 pF.
+
+2 Driver last stage and boost
+=============================
+
+The last pull-up of the driver is a thin ``sg13_lv_pmos`` at L = 0.3 um,
+150 um in 30 fingers. The thick PMOS leaks 18 times less but gives a quarter
+of the current at 2.2 V and less still near 1 V, where the on-state supply of a
+powered clamp sits. At 0.3 um the stage leaks about 0.29 uA at ff_hot.
+
+The boost PMOS must charge the 15 pF gate within about 0.5 ns while VDD passes
+1 V, so it is a thin ``sg13_lv_pmos`` at L = 0.13 um, 100 um in 20 fingers. It
+is the largest leaker after the array, about 1.2 uA at ff_hot. That keeps the
+whole clamp within the 5 uA row and is the main reason the 1 uA stretch row is
+missed.
+
+Finger width matters in these models. A single 100 um finger of
+``sg13_lv_pmos`` leaks 0.12 nA/um at ff_hot, and the same width in 5 um fingers
+leaks 12.4 nA/um. The models are valid up to 10 um per finger, so every device
+wider than that is drawn, and simulated, in fingers of at most 10 um.

@@ -1,0 +1,73 @@
+==========================
+railclamp design failures
+==========================
+
+Each entry gives the case that failed, its cause and the fix. All figures are
+from the schematic in ngspice.
+
+1 Boost beaten by the driver on the unpowered pulse
+===================================================
+
+pulse_1a at tt peaked at 3.18 V (standard mode) and 3.43 V (fast mode). The
+driver input starts low on an unpowered clamp, so the third stage rose with VDD
+and held the last NMOS fully on against the boost PMOS. The gate reached
+0.6 V only at 1.8 ns. A foot NMOS gated by ``detb`` now sits under the last
+NMOS. It opens while ``detb`` lags, so the boost alone drives the gate during
+the edge, and it is closed at idle and on slow ramps. The peak fell to 1.86 V.
+
+2 Late latch on the powered pulse
+=================================
+
+pulse_powered at tt peaked at 3.32 V. On a powered clamp ``detb`` rests at
+VDD, so the boost opens only once VDD is well above it, and the latch and
+driver carry the turn-on. The 0.2 pF preset on ``on`` and a 1 um set PMOS
+left the latch flipping at 1.3 ns, and a 60 um thick PMOS pulled the gate up
+in 0.3 ns more. The preset capacitors were cut to 50 fF, the set PMOS grew to
+6 um, the keeper NMOS shrank to 0.15/1 um, the taper was resized for the
+turn-on edge and the last pull-up became 150 um of thin PMOS at L = 0.3 um.
+The peak fell to 2.26 V.
+
+3 Refire after release at ff_hot
+================================
+
+pulse_powered at ff_hot in standard mode fired a second time 0.2 us after the
+release. Behind 24 ohm the on-state supply is 0.72 V, so the timer tripped at
+0.36 V, close to the fixed lockout level of about 0.25 V, and the lockout ended
+at once. The slow edge path then saw the 0.6 V release step. The trip inverter
+was skewed to about 0.65 of VDD, the lockout detector got a stacked weak PMOS
+that lowers its level to 0.13 V at ff_hot, and the timer resistor went from
+340 to 233 kohm to keep the on-time. ontime and pulse_powered show no refire at
+any corner.
+
+4 Timestep too small at latch flips
+===================================
+
+ontime and pulse_powered stopped with "timestep too small" at the release of
+the latch, at one or two corners out of five, and which ones changed with every
+option tried. The rail capacitor units carry the kit's 55 mohm series resistor,
+which makes VDD very stiff. The sign-off options are now ``method=gear
+reltol=1e-4 vntol=1e-5 chgtol=1e-15``, which ran every bench at every corner
+without a stop. The other sets tried (``trtol``, ``rshunt``, ``chgtol`` alone,
+``vntol`` alone) each failed somewhere.
+
+5 Single wide fingers outside the model range
+=============================================
+
+The first driver had the boost PMOS and the last stage as single fingers of
+100 and 150 um. The models are valid up to 10 um per finger and leak far less
+in one wide finger than in the drawn 5 um fingers (0.12 against 12.4 nA/um for
+the thin PMOS at ff_hot). Split into fingers, the ff_hot current rose from 0.80
+to 2.26 uA, still within 5 uA, and the start-up gate peak rose to 126 mV at
+ss_hot against the 100 mV row. Below about 0.2 V of supply the driver chain is
+unresolved and the stronger last pull-up won. The gate pull-down of the
+restorer grew from 1 to 10 um, and a PMOS gated by ``on`` now holds the third
+stage high whenever the latch is reset. The peak fell to 91 mV.
+
+6 Power-up counted as a firing
+==============================
+
+pulse_powered counted a refire at ss_hot, ff_hot and ff_hot_rcmax. Below
+0.17 V of supply the gate sat at 0.09 V, above half of VDD, although the array
+conducts nothing there. A firing now also needs the gate above 0.3 V (the
+``--floor`` of ``bench/firing.py``), where the whole array draws 0.11 mA at
+ff_hot. The start-up rows still hold the gate to 100 mV over the whole ramp.
