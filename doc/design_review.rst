@@ -25,14 +25,14 @@ R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer hold
       release step re-sets the latch                latch reset until ``tmr`` falls below  and pulse_powered, refires       pulse_powered at every corner. A first
       and the clamp chatters unseen                 a level near VSS, stronger than both   rows at every corner             lockout ended too early at ff_hot
                                                     set devices                                                             (failures, entry 3).
-R3    pulse_powered with a 1 ohm          High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.26 V and release_tt
-      supply passes with a dead clamp               resting at VDD, idd_after of both      function_tt                      0.010 uA at tt. The fault reads 16.5 V
+R3    pulse_powered with a 1 ohm          High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.27 V and release_tt
+      supply passes with a dead clamp               resting at VDD, idd_after of both      function_tt                      0.011 uA at tt. The fault reads 14.7 V
                                                     sources                                                                 and is caught.
-R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met. on_peak at most 14 mV
+R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met. on_peak at most 16 mV
       latch powers up set near 0.26 V               the set current held below the         brown-out rows, set-trip sweep   (ff_hot_rcmax), no glitch case fires.
                                                     keeper at every VDD                    (``make set-trip``)              The sweep is in doc/set_trip.rst.
-R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 91 mV
-      only at the end                               and hold, limit 100 mV                 startup_std                      (ff_hot). The fault reads 1.03 V and is
+R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 87 mV
+      only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault reads 0.85 V and is
                                                                                                                             caught.
 R6    Powered clamp at ss_cold pulls      High      Array threshold above the lowest       pulse_powered at every corner    Met. vdd_on_min_v 0.72 V (ff_hot) to
       the timer supply below its                    supply of the timer, vdd_on_min_v      behind 24 ohm                    0.83 V (ss_cold), release met at every
@@ -48,7 +48,8 @@ R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the
 
 Exchanging the two preset capacitors alone does not make the keeper power up
 set on the 100 us ramp of the idd bench, because the latch's own DC skew holds
-it reset at slow ramps. That slip shows on the 1 us ramp instead, and is
-planted as a second fault (preset_caps_reversed) against on_peak. The fault
+it reset at slow ramps. That slip shows on the 1 us ramp instead, where the
+latch output reaches 1.14 V at ss_cold, and is planted as a second fault
+(preset_caps_reversed) against on_peak. The fault
 against startup_std exchanges ``on`` and ``on_b`` at the restorer, which
 reverses the preset as the driver sees it.

@@ -25,7 +25,7 @@ left the latch flipping at 1.3 ns, and a 60 um thick PMOS pulled the gate up
 in 0.3 ns more. The preset capacitors were cut to 50 fF, the set PMOS grew to
 6 um, the keeper NMOS shrank to 0.15/1 um, the taper was resized for the
 turn-on edge and the last pull-up became 150 um of thin PMOS at L = 0.3 um.
-The peak fell to 2.26 V.
+The peak fell to 2.27 V.
 
 3 Refire after release at ff_hot
 ================================
@@ -60,8 +60,9 @@ the thin PMOS at ff_hot). Split into fingers, the ff_hot current rose from 0.80
 to 2.26 uA, still within 5 uA, and the start-up gate peak rose to 126 mV at
 ss_hot against the 100 mV row. Below about 0.2 V of supply the driver chain is
 unresolved and the stronger last pull-up won. The gate pull-down of the
-restorer grew from 1 to 10 um, and a PMOS gated by ``on`` now holds the third
-stage high whenever the latch is reset. The peak fell to 91 mV.
+restorer grew from 1 to 20 um, and an 8 um PMOS gated by ``on`` now holds the
+third stage high whenever the latch is reset. The peak fell to 87 mV at
+ss_cold.
 
 6 Power-up counted as a firing
 ==============================

@@ -45,6 +45,6 @@ xmrstn  on     rst    VSS VSS sg13_lv_nmos w=4u    l=0.13u
 xmrstp  on_b   rst_b  VDD VDD sg13_lv_pmos w=4u    l=0.13u
 
 * gate pull-down while reset
-xmgpd   gate   on_b   VSS VSS sg13_lv_nmos w=10u   l=0.13u ng=2  ; holds the gate while the driver is unresolved at low VDD
+xmgpd   gate   on_b   VSS VSS sg13_lv_nmos w=20u   l=0.13u ng=4  ; holds the gate while the driver is unresolved at low VDD
 
 .ends restorer

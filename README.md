@@ -5,7 +5,7 @@ railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2. A
 NMOS between the rails, at once through a boost PMOS and then through a keeper
 latch and a tapered driver. A timer started only by the latch releases it after
 about 1 us (fast mode) or 3 us (standard mode), and a lockout keeps the release
-step from setting it again. Standby current is 10 nA at tt and 2.3 uA at
+step from setting it again. Standby current is 11 nA at tt and 2.3 uA at
 125 C on the fast corner.
 
 ## Block diagram
@@ -56,36 +56,36 @@ layout are met on the schematic only, and stay open in signoff/pending.
 
 | Row                  | Limit    | Unit | Worst     | Corner                 | Netlist   | Status           |
 |----------------------|----------|------|-----------|------------------------|-----------|------------------|
-| idd_typ_std          | <= 200   | nA   | 10.26     | tt                     | schematic | met              |
-| idd_typ_fast         | <= 200   | nA   | 9.789     | tt                     | schematic | met              |
-| idd_hot_std          | <= 5000  | nA   | 2263      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_fast         | <= 5000  | nA   | 2256      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_std_stretch  | <= 1000  | nA   | 2263      | ff_hot_rcmax           | schematic | missed (stretch) |
-| idd_hot_fast_stretch | <= 1000  | nA   | 2256      | ff_hot_rcmax           | schematic | missed (stretch) |
+| idd_typ_std          | <= 200   | nA   | 10.72     | tt                     | schematic | met              |
+| idd_typ_fast         | <= 200   | nA   | 10.25     | tt                     | schematic | met              |
+| idd_hot_std          | <= 5000  | nA   | 2268      | ff_hot_rcmax           | schematic | met              |
+| idd_hot_fast         | <= 5000  | nA   | 2261      | ff_hot_rcmax           | schematic | met              |
+| idd_hot_std_stretch  | <= 1000  | nA   | 2268      | ff_hot_rcmax           | schematic | missed (stretch) |
+| idd_hot_fast_stretch | <= 1000  | nA   | 2261      | ff_hot_rcmax           | schematic | missed (stretch) |
 | peak_1a_std          | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
 | peak_1a_fast         | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
-| peak_vf_std          | <= 3.3   | V    | 3.73      | ss_hot                 | schematic | missed (stretch) |
-| peak_vf_fast         | <= 3.3   | V    | 3.75      | ss_hot                 | schematic | missed (stretch) |
-| ontime_fast          | 0.3 to 3 | us   | 0.7407    | ff_hot                 | schematic | met              |
-| ontime_std           | 1 to 10  | us   | 2.483     | ff_hot                 | schematic | met              |
-| ramp_fast            | <= 1     | mA   | 0.0731    | ss_cold                | schematic | met              |
-| ramp_fast_mismatch   | <= 1     | mA   | 0.07309   | ff_hot_rcmax sample 19 | schematic | met              |
-| function_tt          | <= 2.8   | V    | 2.265     | tt                     | schematic | met              |
-| release_tt           | <= 0.2   | uA   | 0.01026   | tt                     | schematic | met              |
-| function             | <= 2.8   | V    | 2.265     | ss_hot                 | schematic | met              |
-| release              | <= 5     | uA   | 2.263     | ff_hot_rcmax           | schematic | met              |
-| startup_std          | <= 100   | mV   | 90.91     | ff_hot                 | schematic | met              |
-| startup_fast         | <= 100   | mV   | 91.01     | ff_hot                 | schematic | met              |
+| peak_vf_std          | <= 3.3   | V    | 3.761     | ss_hot                 | schematic | missed (stretch) |
+| peak_vf_fast         | <= 3.3   | V    | 3.795     | ss_hot                 | schematic | missed (stretch) |
+| ontime_fast          | 0.3 to 3 | us   | 0.7403    | ff_hot                 | schematic | met              |
+| ontime_std           | 1 to 10  | us   | 2.481     | ff_hot                 | schematic | met              |
+| ramp_fast            | <= 1     | mA   | 0.07446   | ss_cold                | schematic | met              |
+| ramp_fast_mismatch   | <= 1     | mA   | 0.07313   | ff_hot_rcmax sample 19 | schematic | met              |
+| function_tt          | <= 2.8   | V    | 2.272     | tt                     | schematic | met              |
+| release_tt           | <= 0.2   | uA   | 0.01072   | tt                     | schematic | met              |
+| function             | <= 2.8   | V    | 2.274     | ss_hot                 | schematic | met              |
+| release              | <= 5     | uA   | 2.268     | ff_hot_rcmax           | schematic | met              |
+| startup_std          | <= 100   | mV   | 86.58     | ss_cold                | schematic | met              |
+| startup_fast         | <= 100   | mV   | 86.59     | ss_cold                | schematic | met              |
 | model_peak_1a        | <= 10    | %    | not built |                        |           | pending          |
 | refires_ontime_fast  | <= 0     |      | 0         | tt                     | schematic | met              |
 | refires_ontime_std   | <= 0     |      | 0         | tt                     | schematic | met              |
 | refires_powered      | <= 0     |      | 0         | tt                     | schematic | met              |
-| on_peak              | <= 100   | mV   | 14.48     | ff_hot_rcmax           | schematic | met              |
-| glitch_step_fast     | <= 1     | mA   | 0.0004071 | ff_hot                 | schematic | met              |
-| glitch_step_std      | <= 1     | mA   | 0.0004071 | ff_hot                 | schematic | met              |
-| glitch_brown_fast    | <= 1     | mA   | 0.0003488 | ff_hot_rcmax           | schematic | met              |
-| glitch_brown_std     | <= 1     | mA   | 0.0003483 | ff_hot_rcmax           | schematic | met              |
-| glitch_mode_up       | <= 1     | mA   | 0.0003483 | ff_hot                 | schematic | met              |
+| on_peak              | <= 100   | mV   | 16.37     | ff_hot_rcmax           | schematic | met              |
+| glitch_step_fast     | <= 1     | mA   | 0.0003987 | ff_hot                 | schematic | met              |
+| glitch_step_std      | <= 1     | mA   | 0.0003986 | ff_hot                 | schematic | met              |
+| glitch_brown_fast    | <= 1     | mA   | 0.0003487 | ff_hot_rcmax           | schematic | met              |
+| glitch_brown_std     | <= 1     | mA   | 0.0003482 | ff_hot_rcmax           | schematic | met              |
+| glitch_mode_up       | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
 | glitch_mode_down     | <= 1     | mA   | 0.0003483 | ff_hot                 | schematic | met              |
 
 The last whole run of `.ci/run` took WALLTIME on 8 cores.
