@@ -5,19 +5,17 @@
 
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "char" / "devices.sp"
 RUN_DIR = ROOT / "build" / "char"
 CSV_PATH = RUN_DIR / "devices.csv"
 
-KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 TIMEOUT_S = 300
 
@@ -61,8 +59,7 @@ RESULT_LINE = re.compile(r"^([a-z0-9]+)_([a-z0-9]+) = (\S+)$")
 WIDTH_LINE = re.compile(r"^width = (\S+)$")
 
 
-class CharacterisationError(Exception):
-    pass
+CharacterisationError = spice_run.SpiceError
 
 
 # ============================================================================
@@ -84,11 +81,7 @@ def corner_deck(template, process, temp_c):
 
 
 def kit_dir(pdk_root, kit):
-    ngspice_dir = Path(pdk_root) / kit / "libs.tech" / "ngspice"
-    for needed in (ngspice_dir / ".spiceinit", ngspice_dir / "models"):
-        if not needed.exists():
-            raise CharacterisationError(f"{needed} not found")
-    return ngspice_dir
+    return spice_run.kit_dir(pdk_root, kit)
 
 
 # ============================================================================
@@ -98,46 +91,15 @@ def kit_dir(pdk_root, kit):
 def run_corner(corner, template):
     process, temp_c = CORNERS[corner]
     deck_path = RUN_DIR / f"{corner}.sp"
-    log_path = RUN_DIR / f"{corner}.log"
     deck_path.write_text(corner_deck(template, process, temp_c))
-
-    # PDK is set here because .spiceinit builds the OSDI and model paths from
-    # it, and the calling shell may name another kit.
-    environment = dict(os.environ, PDK=KIT)
-    command = [NGSPICE, "-b", deck_path.name]
-    try:
-        result = subprocess.run(command, cwd=RUN_DIR, env=environment,
-                                capture_output=True, text=True,
-                                timeout=TIMEOUT_S, check=False)
-    except FileNotFoundError as error:
-        raise CharacterisationError(f"{NGSPICE} not found") from error
-    except subprocess.TimeoutExpired as error:
-        raise CharacterisationError(
-            f"{corner}: ngspice timed out after {TIMEOUT_S} s") from error
-    log_path.write_text(result.stdout + result.stderr)
-
-    if result.returncode != 0:
-        raise CharacterisationError(
-            f"{corner}: ngspice exited with {result.returncode}, see {log_path}")
-    errors = [line for line in result.stderr.splitlines()
-              if line.lstrip().lower().startswith("error") or "aborted" in line]
-    if errors:
-        raise CharacterisationError(f"{corner}: {errors[0].strip()}, see {log_path}")
-    return result.stdout
+    return spice_run.run(deck_path, NGSPICE, TIMEOUT_S)
 
 
 # ============================================================================
 # Parsing and checks
 # ============================================================================
 
-def parse_number(text, line):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise CharacterisationError(f"unparsed line: {line!r}") from error
-    if not math.isfinite(value):
-        raise CharacterisationError(f"value not finite: {line!r}")
-    return value
+parse_number = spice_run.parse_number
 
 
 def parse_output(text):
@@ -242,14 +204,7 @@ def write_csv(rows, path):
 
 def main():
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise CharacterisationError("PDK_ROOT is not set")
-        ngspice_dir = kit_dir(os.environ["PDK_ROOT"], KIT)
-        if shutil.which(NGSPICE) is None:
-            raise CharacterisationError(f"{NGSPICE} not found")
-
-        RUN_DIR.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(ngspice_dir / ".spiceinit", RUN_DIR / ".spiceinit")
+        spice_run.prepare(RUN_DIR, NGSPICE)
         CSV_PATH.unlink(missing_ok=True)
         template = DECK.read_text()
 

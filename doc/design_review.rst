@@ -18,20 +18,22 @@ Case  Failing case                        Severity  Fix                         
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the rail in   pulse_1a at every corner, with   Met on the schematic. VDD passes 1 V at
       rail leaves 0.38 ns between 1 V               the units, one-stage boost PMOS from   t_vdd_1v and t_gate_on printed   0.97 ns (tt) and 1.01 ns (ss_cold), the
-      and 2.8 V, too short for latch                ``detb`` to the gate, and a foot NMOS                                   gate passes 0.6 V 0.08 and 0.11 ns later.
+      and 2.8 V, too short for latch                ``detb`` to the gate, and a foot NMOS                                   gate passes 0.6 V 0.09 and 0.11 ns later.
       and driver                                    that opens the driver's last NMOS                                       Worst peak 2.16 V at ss_hot. Extracted
                                                     during the edge                                                         layout not drawn yet.
 R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer holds the      ontime to 30 us in both modes    Met. refires 0 in ontime and
       release step re-sets the latch                latch reset until ``tmr`` falls below  and pulse_powered, refires       pulse_powered at every corner. A first
       and the clamp chatters unseen                 a level near VSS, stronger than both   rows at every corner             lockout ended too early at ff_hot
                                                     set devices                                                             (failures, entry 3).
-R3    pulse_powered with a 1 ohm          High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.27 V and release_tt
-      supply passes with a dead clamp               resting at VDD, idd_after of both      function_tt                      0.011 uA at tt. The fault reads 14.7 V
+R3    pulse_powered with a 1 ohm          High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.31 V and release_tt
+      supply passes with a dead clamp               resting at VDD, idd_after of both      function_tt                      0.011 uA at tt. The fault reads 14.6 V
                                                     sources                                                                 and is caught.
-R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met. on_peak at most 16 mV
-      latch powers up set near 0.26 V               the set current held below the         brown-out rows, set-trip sweep   (ff_hot_rcmax), no glitch case fires.
-                                                    keeper at every VDD                    (``make set-trip``)              The sweep is in doc/set_trip.rst.
-R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 87 mV
+R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
+      latch powers up set near 0.26 V               the set current held below the         brown-out rows, set-trip sweep   15 mV, no glitch case fires. The 40 %
+                                                    keeper at every VDD                    (``make set-trip``)              lag budget of the sweep is exceeded at
+                                                                                                                            ff_hot_rcmax from 0.10 to 0.16 V
+                                                                                                                            (doc/set_trip.rst), open.
+R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 86 mV
       only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault reads 0.85 V and is
                                                                                                                             caught.
 R6    Powered clamp at ss_cold pulls      High      Array threshold above the lowest       pulse_powered at every corner    Met. vdd_on_min_v 0.72 V (ff_hot) to

@@ -25,7 +25,7 @@ left the latch flipping at 1.3 ns, and a 60 um thick PMOS pulled the gate up
 in 0.3 ns more. The preset capacitors were cut to 50 fF, the set PMOS grew to
 6 um, the keeper NMOS shrank to 0.15/1 um, the taper was resized for the
 turn-on edge and the last pull-up became 150 um of thin PMOS at L = 0.3 um.
-The peak fell to 2.27 V.
+The peak fell to 2.27 V (2.31 V after the keeper change of entry 7).
 
 3 Refire after release at ff_hot
 ================================
@@ -43,12 +43,15 @@ any corner.
 ===================================
 
 ontime and pulse_powered stopped with "timestep too small" at the release of
-the latch, at one or two corners out of five, and which ones changed with every
-option tried. The rail capacitor units carry the kit's 55 mohm series resistor,
-which makes VDD very stiff. The sign-off options are now ``method=gear
-reltol=1e-4 vntol=1e-5 chgtol=1e-15``, which ran every bench at every corner
-without a stop. The other sets tried (``trtol``, ``rshunt``, ``chgtol`` alone,
-``vntol`` alone) each failed somewhere.
+the latch or at the pulse edge, at one or two corners out of five, and which
+ones changed with every option and every circuit change. The rail capacitor
+units carry the kit's 55 mohm series resistor, which makes VDD very stiff. The
+second-order gear method was the common factor. The sign-off options are now
+``method=gear maxord=1 reltol=1e-4 vntol=1e-5 chgtol=1e-15``, which ran every
+bench at every corner without a stop and moved no figure by more than 0.4 %.
+The other sets tried (``trtol``, ``chgtol``, ``vntol`` and ``abstol`` alone or
+together, ``method=trap``) each failed somewhere. ``rshunt=1e12`` also ran
+clean, but adds a picoampere per node to the standby current.
 
 5 Single wide fingers outside the model range
 =============================================
@@ -61,7 +64,7 @@ to 2.26 uA, still within 5 uA, and the start-up gate peak rose to 126 mV at
 ss_hot against the 100 mV row. Below about 0.2 V of supply the driver chain is
 unresolved and the stronger last pull-up won. The gate pull-down of the
 restorer grew from 1 to 20 um, and an 8 um PMOS gated by ``on`` now holds the
-third stage high whenever the latch is reset. The peak fell to 87 mV at
+third stage high whenever the latch is reset. The peak fell to 86 mV at
 ss_cold.
 
 6 Power-up counted as a firing
@@ -72,3 +75,14 @@ pulse_powered counted a refire at ss_hot, ff_hot and ff_hot_rcmax. Below
 conducts nothing there. A firing now also needs the gate above 0.3 V (the
 ``--floor`` of ``bench/firing.py``), where the whole array draws 0.11 mA at
 ff_hot. The start-up rows still hold the gate to 100 mV over the whole ramp.
+
+7 Set trip budget at the lowest supplies
+========================================
+
+The set-trip sweep showed the lag of ``detb`` on the 1 us ramp above 40 % of
+the trip lag at ff_hot_rcmax from 0.10 to 0.22 V (70 % at 0.10 V). The slow RC
+corner doubles the lag, and below 0.3 V the latch trips near 0.6 of VDD. The
+keeper NMOS on ``on`` went from 0.15/1 um to 0.3/0.5 um, which cleared 0.18 to
+0.22 V and raised the trip lag at 1.32 V from 275 to 370 mV. The points from
+0.10 to 0.16 V stay over budget and open, although the whole clamp does not
+fire on the ramp at any corner.

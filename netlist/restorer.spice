@@ -8,7 +8,7 @@
 xmkp1   on_b on   VDD VDD sg13_lv_pmos w=0.3u  l=1u      ; weak, so the set NMOS wins
 xmkn1   on_b on   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
 xmkp2   on   on_b VDD VDD sg13_lv_pmos w=0.5u  l=0.3u    ; long L for leakage
-xmkn2   on   on_b VSS VSS sg13_lv_nmos w=0.15u l=1u      ; weak, so the set PMOS wins
+xmkn2   on   on_b VSS VSS sg13_lv_nmos w=0.3u  l=0.5u    ; weak, so the set PMOS wins
 
 * preset to reset
 xcpreb  VDD  on_b     cap_cmim w=5.8u  l=5.8u    ; 50 fF, on_b follows VDD at power-up

@@ -174,50 +174,6 @@ def test_corner_deck_without_temperature_fails():
         characterise.corner_deck(template, "mos_ss", 125)
 
 
-def test_unknown_kit_fails(tmp_path):
-    with pytest.raises(Error, match="nokit"):
-        characterise.kit_dir(tmp_path, "nokit")
-
-
-# ============================================================================
-# Failing simulator
-# ============================================================================
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    script = tmp_path / "fake_ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    monkeypatch.setattr(characterise, "NGSPICE", str(script))
-    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path)
-
-
-def test_simulator_exit_status_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "exit 1")
-    with pytest.raises(Error, match="exited with 1"):
-        characterise.run_corner("tt", characterise.DECK.read_text())
-
-
-def test_simulator_error_message_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch,
-                 "echo 'Error: unknown subckt: xlvn013' >&2\nexit 0")
-    with pytest.raises(Error, match="unknown subckt"):
-        characterise.run_corner("tt", characterise.DECK.read_text())
-
-
-def test_missing_simulator_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "NGSPICE", str(tmp_path / "absent"))
-    monkeypatch.setattr(characterise, "RUN_DIR", tmp_path)
-    with pytest.raises(Error, match="not found"):
-        characterise.run_corner("tt", characterise.DECK.read_text())
-
-
-def test_simulator_time_out_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "exec sleep 5")
-    monkeypatch.setattr(characterise, "TIMEOUT_S", 0.2)
-    with pytest.raises(Error, match="timed out"):
-        characterise.run_corner("tt", characterise.DECK.read_text())
-
-
 def test_case_files_are_finite():
     for text in case_outputs().values():
         width, values = characterise.parse_output(text)

@@ -56,37 +56,37 @@ layout are met on the schematic only, and stay open in signoff/pending.
 
 | Row                  | Limit    | Unit | Worst     | Corner                 | Netlist   | Status           |
 |----------------------|----------|------|-----------|------------------------|-----------|------------------|
-| idd_typ_std          | <= 200   | nA   | 10.72     | tt                     | schematic | met              |
-| idd_typ_fast         | <= 200   | nA   | 10.25     | tt                     | schematic | met              |
-| idd_hot_std          | <= 5000  | nA   | 2268      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_fast         | <= 5000  | nA   | 2261      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_std_stretch  | <= 1000  | nA   | 2268      | ff_hot_rcmax           | schematic | missed (stretch) |
-| idd_hot_fast_stretch | <= 1000  | nA   | 2261      | ff_hot_rcmax           | schematic | missed (stretch) |
+| idd_typ_std          | <= 200   | nA   | 10.68     | tt                     | schematic | met              |
+| idd_typ_fast         | <= 200   | nA   | 10.21     | tt                     | schematic | met              |
+| idd_hot_std          | <= 5000  | nA   | 2267      | ff_hot_rcmax           | schematic | met              |
+| idd_hot_fast         | <= 5000  | nA   | 2260      | ff_hot_rcmax           | schematic | met              |
+| idd_hot_std_stretch  | <= 1000  | nA   | 2267      | ff_hot_rcmax           | schematic | missed (stretch) |
+| idd_hot_fast_stretch | <= 1000  | nA   | 2260      | ff_hot_rcmax           | schematic | missed (stretch) |
 | peak_1a_std          | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
 | peak_1a_fast         | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
-| peak_vf_std          | <= 3.3   | V    | 3.761     | ss_hot                 | schematic | missed (stretch) |
-| peak_vf_fast         | <= 3.3   | V    | 3.795     | ss_hot                 | schematic | missed (stretch) |
-| ontime_fast          | 0.3 to 3 | us   | 0.7403    | ff_hot                 | schematic | met              |
-| ontime_std           | 1 to 10  | us   | 2.481     | ff_hot                 | schematic | met              |
-| ramp_fast            | <= 1     | mA   | 0.07446   | ss_cold                | schematic | met              |
-| ramp_fast_mismatch   | <= 1     | mA   | 0.07313   | ff_hot_rcmax sample 19 | schematic | met              |
-| function_tt          | <= 2.8   | V    | 2.272     | tt                     | schematic | met              |
-| release_tt           | <= 0.2   | uA   | 0.01072   | tt                     | schematic | met              |
-| function             | <= 2.8   | V    | 2.274     | ss_hot                 | schematic | met              |
-| release              | <= 5     | uA   | 2.268     | ff_hot_rcmax           | schematic | met              |
-| startup_std          | <= 100   | mV   | 86.58     | ss_cold                | schematic | met              |
-| startup_fast         | <= 100   | mV   | 86.59     | ss_cold                | schematic | met              |
+| peak_vf_std          | <= 3.3   | V    | 3.752     | ss_hot                 | schematic | missed (stretch) |
+| peak_vf_fast         | <= 3.3   | V    | 3.787     | ss_hot                 | schematic | missed (stretch) |
+| ontime_fast          | 0.3 to 3 | us   | 0.7448    | ff_hot                 | schematic | met              |
+| ontime_std           | 1 to 10  | us   | 2.49      | ff_hot                 | schematic | met              |
+| ramp_fast            | <= 1     | mA   | 0.07428   | ss_cold                | schematic | met              |
+| ramp_fast_mismatch   | <= 1     | mA   | 0.07312   | ff_hot_rcmax sample 19 | schematic | met              |
+| function_tt          | <= 2.8   | V    | 2.305     | tt                     | schematic | met              |
+| release_tt           | <= 0.2   | uA   | 0.01068   | tt                     | schematic | met              |
+| function             | <= 2.8   | V    | 2.305     | tt                     | schematic | met              |
+| release              | <= 5     | uA   | 2.267     | ff_hot_rcmax           | schematic | met              |
+| startup_std          | <= 100   | mV   | 86.35     | ss_cold                | schematic | met              |
+| startup_fast         | <= 100   | mV   | 86.36     | ss_cold                | schematic | met              |
 | model_peak_1a        | <= 10    | %    | not built |                        |           | pending          |
 | refires_ontime_fast  | <= 0     |      | 0         | tt                     | schematic | met              |
 | refires_ontime_std   | <= 0     |      | 0         | tt                     | schematic | met              |
 | refires_powered      | <= 0     |      | 0         | tt                     | schematic | met              |
-| on_peak              | <= 100   | mV   | 16.37     | ff_hot_rcmax           | schematic | met              |
-| glitch_step_fast     | <= 1     | mA   | 0.0003987 | ff_hot                 | schematic | met              |
+| on_peak              | <= 100   | mV   | 15.39     | ff_hot_rcmax           | schematic | met              |
+| glitch_step_fast     | <= 1     | mA   | 0.0003986 | ff_hot                 | schematic | met              |
 | glitch_step_std      | <= 1     | mA   | 0.0003986 | ff_hot                 | schematic | met              |
 | glitch_brown_fast    | <= 1     | mA   | 0.0003487 | ff_hot_rcmax           | schematic | met              |
 | glitch_brown_std     | <= 1     | mA   | 0.0003482 | ff_hot_rcmax           | schematic | met              |
 | glitch_mode_up       | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
-| glitch_mode_down     | <= 1     | mA   | 0.0003483 | ff_hot                 | schematic | met              |
+| glitch_mode_down     | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
 
 The last whole run of `.ci/run` took WALLTIME on 8 cores.
 
