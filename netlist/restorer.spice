@@ -31,20 +31,20 @@ xmip2   idle   tmr    idle1 VDD sg13_lv_pmos w=0.15u l=10u
 xmin    idle   tmr    VSS   VSS sg13_lv_nmos w=1u    l=0.13u
 
 * reset latch, set by trip and cleared by idle
-xmr1p1  rst1   idle   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
-xmr1p2  rst    rst_b  rst1 VDD sg13_lv_pmos w=0.3u l=0.3u
-xmr1n1  rst    idle   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmr1n2  rst    rst_b  VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmr2p1  rstb1  trip   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
-xmr2p2  rst_b  rst    rstb1 VDD sg13_lv_pmos w=0.3u l=0.3u
-xmr2n1  rst_b  trip   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmr2n2  rst_b  rst    VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmr1p1  rst1   idle   VDD   VDD sg13_lv_pmos w=0.3u  l=0.3u
+xmr1p2  rst    rst_b  rst1  VDD sg13_lv_pmos w=0.3u  l=0.3u
+xmr1n1  rst    idle   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u
+xmr1n2  rst    rst_b  VSS   VSS sg13_lv_nmos w=0.15u l=0.13u
+xmr2p1  rstb1  trip   VDD   VDD sg13_lv_pmos w=0.3u  l=0.3u
+xmr2p2  rst_b  rst    rstb1 VDD sg13_lv_pmos w=0.3u  l=0.3u
+xmr2n1  rst_b  trip   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u
+xmr2n2  rst_b  rst    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * reset, stronger than both set devices
 xmrstn  on     rst    VSS VSS sg13_lv_nmos w=4u    l=0.13u
 xmrstp  on_b   rst_b  VDD VDD sg13_lv_pmos w=4u    l=0.13u
 
 * gate pull-down while reset
-xmgpd   gate   on_b   VSS VSS sg13_lv_nmos w=20u   l=0.13u ng=4  ; holds the gate while the driver is unresolved at low VDD
+xmgpd   gate   on_b   VSS VSS sg13_lv_nmos w=20u   l=0.13u ng=4  ; holds the gate below the driver's working supply
 
 .ends restorer
