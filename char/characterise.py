@@ -80,10 +80,6 @@ def corner_deck(template, process, temp_c):
     return deck
 
 
-def kit_dir(pdk_root, kit):
-    return spice_run.kit_dir(pdk_root, kit)
-
-
 # ============================================================================
 # Running ngspice
 # ============================================================================

@@ -92,10 +92,6 @@ def corner_fields(corner, models_dir, supplies):
     }
 
 
-def kit_dir(pdk_root, kit):
-    return spice_run.kit_dir(pdk_root, kit)
-
-
 def require_node(netlist, node):
     """Fail unless some instance of the netlist connects to node."""
     path = NETLIST_DIR / netlist
