@@ -18,7 +18,7 @@ xfast   vddf 0 vddf  railclamp
 
 .control
 set num_threads=1
-save vdds vddf xstd.gate xfast.gate
+save vdds vddf xstd.gate xfast.gate xstd.detb xfast.detb
 tran 10p 140n 0 20p
 meas tran vdd_peak_std_v  max v(vdds)
 meas tran vdd_peak_fast_v max v(vddf)
