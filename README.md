@@ -88,7 +88,7 @@ layout are met on the schematic only, and stay open in signoff/pending.
 | glitch_mode_up       | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
 | glitch_mode_down     | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
 
-The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took 85 s on 8 cores.
+The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took 88 s on 8 cores.
 
 ## Use
 
