@@ -5,8 +5,8 @@ railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2. A
 NMOS between the rails, at once through a boost PMOS and then through a keeper
 latch and a tapered driver. A timer started only by the latch releases it after
 about 1 us (fast mode) or 3 us (standard mode), and a lockout keeps the release
-step from setting it again. Standby current is 11 nA at tt and 2.3 uA at
-125 C on the fast corner.
+step from setting it again. Standby current on the schematic is 11 nA at tt and
+2.3 uA at 125 C on the fast corner, from the sign-off run in the table below.
 
 ## Block diagram
 
