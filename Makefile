@@ -2,11 +2,12 @@
 # Makefile  railclamp build, simulation and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/railclamp.toml
-BENCHES := idd pulse_1a pulse_vf pulse_powered ontime ramp_fast glitch
+PYTHON        ?= python3
+CONFIG        := signoff/railclamp.toml
+BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
+BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release ramp_fast glitch
 
-.PHONY: all setup netlists sim test pytest signoff pending char set-trip clean
+.PHONY: all setup netlists layout layout-plots rules sim test pytest signoff pending char set-trip clean
 
 all: netlists
 
@@ -23,6 +24,34 @@ netlist/clamp_array.spice: scripts/gen_clamp_array.py
 	$(PYTHON) scripts/gen_clamp_array.py $@
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(PYTHON_EXE)
+DRAWN      := clamp_unit detector driver restorer
+RES_BLOCKS := detector restorer
+GDS        := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(GDS)
+
+# Magic leaves the resistor marker layers out of its GDS, so they are added after.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+	$(if $(filter $*,$(RES_BLOCKS)),$(KLAYOUT_PY) layout/res_layers.py $@)
+
+# LU.b and the wide-metal spacing rules, measured by the project itself
+rules: $(GDS)
+	$(KLAYOUT_PY) layout/rules.py $^
+
+layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
+
+doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< $@
+
+# ============================================================================
 # Simulation at tt
 # ============================================================================
 
@@ -36,8 +65,10 @@ sim: setup netlists
 # ============================================================================
 
 # The open items are printed whatever the verdict, then the verdict's status is kept.
-test: setup netlists pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: setup netlists layout pytest rules
+	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    signoff run $$config || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:

@@ -4,11 +4,11 @@
 
 .subckt railclamp VDD VSS MODE
 
-xdetector  VDD VSS on on_b detb dets sets         detector
-xrestorer  VDD VSS on on_b gate_drv tmr tmrx      restorer
-xdriver    VDD VSS on detb gate_drv               driver
-xarray     VDD VSS gate                           clamp_array
-xmode      VDD VSS MODE dets sets tmr tmrx        mode_switch
+xdetector  VDD VSS on on_b detb dets sets                    detector
+xrestorer  VDD VSS on on_b gate_drv tmr tmrx dets sets      restorer
+xdriver    VDD VSS on detb gate_drv                          driver
+xarray     VDD VSS gate                                      clamp_array
+xmode      VDD VSS MODE dets sets tmr tmrx                   mode_switch
 
 * wire load estimates
 xwgate     gate_drv gate Rparasitic r=2              ; driver to array gate bus
