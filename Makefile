@@ -7,7 +7,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release ramp_fast glitch
 
-.PHONY: all setup netlists layout layout-plots rules sim test pytest signoff pending char set-trip clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending char set-trip clean
 
 all: netlists
 
@@ -33,7 +33,7 @@ DRAWN      := clamp_unit detector driver restorer
 RES_BLOCKS := detector restorer
 GDS        := $(DRAWN:%=build/layout/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
 
 # Magic leaves the resistor marker layers out of its GDS, so they are added after.
 build/layout/%.gds: layout/%.tcl
@@ -41,6 +41,11 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
 	$(if $(filter $*,$(RES_BLOCKS)),$(KLAYOUT_PY) layout/res_layers.py $@)
+
+# Magic's extraction with the fingers of each transistor joined, for speed
+build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacing rules, measured by the project itself
 rules: $(GDS)
@@ -58,6 +63,15 @@ doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
 sim: setup netlists
 	@set -e; for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off'; \
+	done
+
+# The crossings of the ranges, outside CI; doc/crossings.rst keeps the figures.
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot_lv ss_cold_rcmin
+
+crossings: setup netlists layout
+	@set -e; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml $(filter-out pulse_vf,$(BENCHES)) \
+	        --corner $$corner --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
 	done
 
 # ============================================================================

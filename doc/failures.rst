@@ -2,8 +2,8 @@
 railclamp design failures
 ==========================
 
-Each entry gives the case that failed, its cause and the fix. All figures are
-from the schematic in ngspice.
+Each entry gives the case that failed, its cause and the fix. Figures are from
+the schematic in ngspice, unless an entry names the extracted layout.
 
 1 Boost beaten by the driver on the unpowered pulse
 ===================================================
@@ -86,3 +86,68 @@ keeper NMOS on ``on`` went from 0.15/1 um to 0.3/0.5 um, which cleared 0.18 to
 0.22 V and raised the trip lag at 1.32 V from 275 to 370 mV. The points from
 0.10 to 0.16 V stay over budget and open, although the whole clamp does not
 fire on the ramp at any corner.
+
+8 Reset window stalled at ff_hot
+================================
+
+The first reset window of the redesigned restorer never closed at ff_hot. The
+window capacitor was cleared by an NMOS on ``rst_b``, which is an output of
+the window latch itself, so the clear began before the latch had flipped and
+the loop settled with ``win`` at 0.62 V, ``done_b`` at 0.65 V and ``rst`` high
+for good. The clear NMOS is now driven by ``rst_n``, an inverter on ``rst``,
+which rises only once the latch has let go. The window closes at every corner
+(0.19 us at ff_hot, 0.59 us at ss_cold).
+
+9 Unpowered pulse held off at the fast corners
+==============================================
+
+pulse_1a peaked at 10.65 V (ff_hot, standard mode) and 7.48 V (ff_hot_rcmax)
+with the redesigned restorer. On an unpowered clamp the Schmitt trigger's
+output started low, because its feedback PMOS held the internal node near
+VSS until the weak input PMOS could win, and the window latch powered up set.
+The keeper was then held reset and the gate pull-down fought the boost PMOS.
+Three 20 fF presets now pull ``trip_b`` and ``rst_b`` up with VDD and hold
+``rst`` at VSS, as the keeper's own presets do. The peak fell to 1.92 V.
+
+10 Time step too small at the pulse edge of a powered clamp
+===========================================================
+
+pulse_powered stopped with "timestep too small" at the first instant of the
+TLP edge, always on a clamp in standard mode, at tt, ss_cold and ff_hot_rcmax
+with first-order gear and at ss_cold and ff_hot with second-order gear. No
+simulator option cured it (``itl4``, ``abstol``, ``gmin``, ``trtol``,
+``rshunt`` and ``method=trap`` were tried). Each TLP edge in pulse_powered
+now starts with 10 mV in 0.1 ns before the 10 ns ramp, which ran at every
+corner. With that, the sign-off options went back to second-order gear
+(``method=gear reltol=1e-4 vntol=1e-5 chgtol=1e-15``), which ran every bench
+at every corner and is about three times faster than first order on the
+release bench.
+
+11 Release bench over its time budget
+=====================================
+
+The first release bench held six clamps, one for each source resistance, in
+one deck, and took 224 s at tt. Every clamp's release forces small steps on
+the whole matrix, so the time grew faster than the clamp count. The bench now
+holds one clamp in each mode behind one resistance, and the rows sweep the
+resistance as a parameter, which takes 10 to 20 s a run.
+
+12 Glitch currents read from device names
+=========================================
+
+The glitch bench summed the drain currents of the sixteen array transistors by
+their instance names, which the extracted clamp unit does not keep. It now
+takes the supply current and skips the 20 ns of rail charge after each 1 ns
+supply edge. A false firing would last a whole on-time and draw some 0.2 A, so
+it cannot hide in that gap.
+
+13 Clamp unit row with the gate at the corner supply
+====================================================
+
+The first block row of the drawn clamp unit held VDD at 62.5 mA to 2.2 V with
+the gate driven to the corner supply, and read 5.5 to 6.1 V on the schematic
+and 6.0 to 7.2 V extracted. The unit only
+carries 10 to 31 mA at 1.08 to 1.32 V of gate drive. Under a discharge the
+driver runs from the stressed rail, so the bench now ties the gate to the
+unit's own VDD through 100 ohm, and the unit holds 1.73 to 1.77 V on both
+the schematic and the extracted layout.

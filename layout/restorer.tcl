@@ -1,0 +1,660 @@
+# ----------------------------------------------------------------------------
+# restorer.tcl  layout of the keeper, timers, window and lockout
+# ----------------------------------------------------------------------------
+
+# A failed run must not leave the previous GDS behind.
+set gds build/layout/restorer.gds
+file delete -force $gds
+file mkdir build/layout
+
+# ============================================================================
+# Sizes
+# ============================================================================
+
+# w is the width of one finger
+#   device   type  w     l     nf  drain   gate    source
+set transistors {
+    mkp1     p     0.3   1     1   on_b    on      VDD
+    mkn1     n     0.5   0.13  1   on_b    on      VSS
+    mkp2     p     0.5   0.3   1   on      on_b    VDD
+    mkn2     n     0.3   0.5   1   on      on_b    VSS
+    mtclr    n     1     0.13  1   tmr     on_b    VSS
+    mtxclr   n     1     0.13  1   tmrx    on_b    VSS
+    msp1     p     0.15  1     1   sp      tmr     VDD
+    msp2     p     0.5   0.13  1   trip_b  tmr     sp
+    msp3     p     2     0.13  1   VSS     trip_b  sp
+    msn1     n     0.5   0.5   1   sn      tmr     VSS
+    msn2     n     0.5   0.13  1   trip_b  tmr     sn
+    msn3     n     0.3   0.13  1   VDD     trip_b  sn
+    mwp1     p     1     0.13  1   rst     trip_b  VDD
+    mwp2     p     1     0.13  1   rst     rst_b   VDD
+    mwn1     n     1     0.13  1   rst     trip_b  wn1
+    mwn2     n     1     0.13  1   wn1     rst_b   VSS
+    mwp3     p     1     0.13  1   rst_b   rst     VDD
+    mwp4     p     1     0.13  1   rst_b   done_b  VDD
+    mwn3     n     1     0.13  1   rst_b   rst     wn2
+    mwn4     n     1     0.13  1   wn2     done_b  VSS
+    mrip     p     0.3   0.13  1   rst_n   rst     VDD
+    mrin     n     0.3   0.13  1   rst_n   rst     VSS
+    mwclr    n     0.5   0.13  1   win     rst_n   VSS
+    mdp      p     0.3   0.13  1   done_b  win     VDD
+    mdn      n     0.3   0.13  1   done_b  win     VSS
+    mrstn    n     4     0.13  1   on      rst     VSS
+    mrstp    p     4     0.13  1   on_b    rst_b   VDD
+    mil1     p     0.15  10    1   il1     VSS     VDD
+    mil2     p     0.15  10    1   il2     VSS     il1
+    mil3     p     0.15  10    1   il3     VSS     il2
+    mil4     p     0.15  10    1   idle    VSS     il3
+    mit      n     2     0.13  1   idle    tmr     VSS
+    mid      n     2     0.13  1   idle    dets    VSS
+    mir      n     0.5   0.13  1   idle    rst     VSS
+    mlp1     p     0.5   0.13  1   lk1     idle    VDD
+    mlp2     p     0.5   0.13  1   lock    lock_b  lk1
+    mln1     n     0.3   0.13  1   lock    idle    VSS
+    mln2     n     0.3   0.13  1   lock    lock_b  VSS
+    mlp3     p     0.5   0.13  1   lkb1    rst     VDD
+    mlp4     p     0.5   0.13  1   lock_b  lock    lkb1
+    mln3     n     0.3   0.13  1   lock_b  rst     VSS
+    mln4     n     0.3   0.13  1   lock_b  lock    VSS
+    mhold    n     2     0.13  1   sets    lock    VSS
+    mgpd     n     5     0.13  4   gate    on_b    VSS
+}
+
+# An even segment count puts both ends of a resistor at the bottom.
+#   device   w     l     segments  ends
+set resistors {
+    rtmr     0.5   79    4         on   tmr
+    rwin     0.5   83    4         rst  win
+}
+
+# bottom plates on VSS, the first array west of the other two
+#   array    w     nx  ny  top
+set arrays {
+    ctmrx    26.5  3   3   tmrx
+    ctmr     25.8  2   2   tmr
+    cwin     25.8  2   1   win
+}
+
+# presets, one plate each
+#   device   w     top   bottom
+set presets {
+    cprs     3.6   rst   VSS
+    cpre     5.8   on    VSS
+    cpreb    5.8   VDD   on_b
+    cptr     3.6   VDD   trip_b
+    cprsb    3.6   VDD   rst_b
+}
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+# Groups share a column start in both rows, so each PMOS sits over its NMOS.
+#   group    NMOS row                               PMOS row
+set groups {
+    keeper   {mkn1 mkn2}                            {mkp1 mkp2}
+    reset    {mrstn mtclr mtxclr mgpd}              {mrstp}
+    schmitt  {msn1 msn2 msn3}                       {msp1 msp2 msp3}
+    window   {mwn1 mwn2 mwn3 mwn4 mrin mwclr mdn}   {mwp1 mwp2 mwp3 mwp4 mrip mdp}
+    idle     {mit mid mir}                          {mil1 mil2 mil3 mil4}
+    lockout  {mln1 mln2 mln3 mln4 mhold}            {mlp1 mlp2 mlp3 mlp4}
+}
+
+set track_pitch     0.6
+set column_pitch    0.8
+set device_gap      0.8
+set segment_pitch   2.0
+
+# ============================================================================
+# Helpers
+# ============================================================================
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# Cuts are painted last, so that no later metal covers one.
+proc via {level x y {half 0.1}} {
+    lappend ::cuts [list $level $x $y $half]
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
+proc port_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Draws a generator cell with its terminal labels, then reads and removes
+# them, so that the cell keeps no duplicate finger labels.
+proc generate {cell generator params} {
+    load $cell
+    box values 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $params]
+    select top cell
+    set found [dict create bounds [box values]]
+    box values -500um -500um 500um 500um
+    select area labels
+    foreach text [setlabel text] where [setlabel box] {
+        if {![dict exists $found $text]} {
+            dict set found $text [lrange $where 0 1]
+        }
+    }
+    erase labels
+    select clear
+    return $found
+}
+
+proc size {cell} {
+    lassign $::bounds($cell) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# ============================================================================
+# Device cells
+# ============================================================================
+
+# The generator's vias are left out, since their Metal2 pads fail M2.d. The
+# gate is contacted on the side away from the source and drain wiring.
+foreach {device type w l nf drain gate source} $transistors {
+    set generator [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set params [list w $w l $l nf $nf guard 0 doports 1 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$nf > 1}] \
+        topc [expr {$type eq "p"}] botc [expr {$type eq "n"}]]
+    set labels [generate restorer_$device $generator $params]
+    set first  [dict get $labels [expr {$nf > 1 ? "D0" : "D"}]]
+    set second [dict get $labels [expr {$nf > 1 ? "S1" : "S"}]]
+    lassign [dict get $labels bounds] x1 y1 x2 y2
+
+    set mos($device,type)   $type
+    set mos($device,nets)   [list $drain $gate $source]
+    set mos($device,nf)     $nf
+    set mos($device,strip)  [lindex $first 0]
+    set mos($device,pitch)  [expr {[lindex $second 0] - [lindex $first 0]}]
+    set mos($device,centre) [lindex $first 1]
+    set mos($device,half)   [expr {max($w, 0.3) / 2.0}]   ;# contacts widen narrow fingers
+    set mos($device,gate)   [lindex [dict get $labels G] 1]
+    set mos($device,width)  [expr {$x2 - $x1}]
+}
+
+foreach {device w l segments end1 end2} $resistors {
+    if {$segments % 2} {
+        error "$device needs an even segment count"
+    }
+    set labels [generate rhigh_$device rhigh \
+        [list w $w l [expr {double($l) / $segments}] bar 0 guard 0 vias 0 doports 1]]
+    set head($device,top)    [lindex [dict get $labels R1] 1]
+    set head($device,bottom) [lindex [dict get $labels R2] 1]
+}
+
+foreach {array w nx ny top} $arrays {
+    set labels [generate cap_cmim_$array cap_cmim [list w $w l $w nx $nx ny $ny doports 0]]
+    set bounds(cap_cmim_$array) [dict get $labels bounds]
+    set plates($array) [list $w $nx $top]
+    lappend array_names $array
+}
+
+foreach {device w top bottom} $presets {
+    set labels [generate cap_cmim_$device cap_cmim [list w $w l $w doports 0]]
+    set bounds(cap_cmim_$device) [dict get $labels bounds]
+}
+
+load restorer
+
+# ============================================================================
+# Channels
+# ============================================================================
+
+# Four channels of Metal3 tracks, one track for each net: NMOS gates below
+# the NMOS row, NMOS and PMOS sources and drains between the rows, and PMOS
+# gates above the PMOS row. Metal2 stubs rise to the tracks, and Metal4
+# columns join the tracks of a net in different channels.
+set channels {gate_n drain_n drain_p gate_p}
+
+proc channel_net {channel net} {
+    if {$net ni $::channel_nets($channel)} {
+        lappend ::channel_nets($channel) $net
+    }
+}
+
+foreach channel $channels {
+    set channel_nets($channel) {}
+    set terminals($channel) {}
+}
+channel_net gate_n VSS
+channel_net gate_p VDD
+foreach {device type w l nf drain gate source} $transistors {
+    channel_net gate_$type $gate
+    channel_net drain_$type $drain
+    channel_net drain_$type $source
+}
+foreach {device w l segments end1 end2} $resistors {
+    channel_net drain_n $end1
+    channel_net drain_n $end2
+}
+
+proc track_y {channel net} {
+    return [expr {$::first_track($channel) \
+        + [lsearch $::channel_nets($channel) $net] * $::track_pitch}]
+}
+
+proc channel_last {channel} {
+    return [expr {$::first_track($channel) \
+        + ([llength $::channel_nets($channel)] - 1) * $::track_pitch}]
+}
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+# Heights, bottom to top. NMOS are aligned at the top of the diffusion and
+# PMOS at the bottom, next to their source and drain channels, and the gate
+# legs take up the difference.
+set drop 0
+set rise 0
+foreach {device type w l nf drain gate source} $transistors {
+    set edge [expr {$mos($device,centre) + ($type eq "n" ? 1 : -1) * $mos($device,half)}]
+    if {$type eq "n"} {
+        set drop [expr {max($drop, $edge - $mos($device,gate))}]
+    } else {
+        set rise [expr {max($rise, $mos($device,gate) - $edge)}]
+    }
+}
+
+set first_track(gate_n)  0.3
+set ptap_low             [expr {[channel_last gate_n] + 0.8}]
+set ptap_high            [expr {$ptap_low + 0.4}]
+set gate_via_n           [expr {$ptap_high + 0.55}]
+set nmos_top             [expr {$gate_via_n + 0.4 + $drop}]
+set drain_via_n          [expr {$nmos_top + 0.45}]
+set first_track(drain_n) [expr {$drain_via_n + 0.9}]
+set first_track(drain_p) [expr {[channel_last drain_n] + $track_pitch}]
+set drain_via_p          [expr {[channel_last drain_p] + 0.9}]
+set pmos_bottom          [expr {$drain_via_p + 0.45}]
+set gate_via_p           [expr {$pmos_bottom + 0.4 + $rise}]
+set ntap_low             [expr {$gate_via_p + 0.55}]
+set ntap_high            [expr {$ntap_low + 0.4}]
+set first_track(gate_p)  [expr {$ntap_high + 0.9}]
+
+set block_bottom 0
+set block_top    [expr {[channel_last gate_p] + 0.3}]
+set block_middle [expr {($block_bottom + $block_top) / 2.0}]
+
+# ============================================================================
+# Link columns
+# ============================================================================
+
+# Nets in more than one channel get a Metal4 column at the west end of the
+# rows. The columns of capacitor nets are set where their plates are placed.
+set capacitor_nets {VSS}
+foreach {array w nx ny top} $arrays {
+    lappend capacitor_nets $top
+}
+foreach {device w top bottom} $presets {
+    lappend capacitor_nets $top $bottom
+}
+
+set every_net {}
+foreach channel $channels {
+    lappend every_net {*}$channel_nets($channel)
+}
+
+set x 0.4
+foreach net [lsort -unique $every_net] {
+    if {$net in $capacitor_nets} {
+        continue
+    }
+    set count 0
+    foreach channel $channels {
+        if {$net in $channel_nets($channel)} {incr count}
+    }
+    if {$count > 1} {
+        set column($net) $x
+        set x [expr {$x + $column_pitch}]
+    }
+}
+set rows_left [expr {$x + 0.4}]
+
+# ============================================================================
+# Transistors
+# ============================================================================
+
+proc terminal {channel net x y} {
+    lappend ::terminals($channel) [list $net $x $y]
+}
+
+set cursor(n) $rows_left
+set cursor(p) $rows_left
+foreach {group nmos pmos} $groups {
+    set start [expr {max($cursor(n), $cursor(p))}]
+    set cursor(n) $start
+    set cursor(p) $start
+    foreach device [concat $nmos $pmos] {
+        set type $mos($device,type)
+        set x [expr {$cursor($type) + $mos($device,width) / 2.0}]
+        set cursor($type) [expr {$x + $mos($device,width) / 2.0 + $device_gap}]
+        lassign $mos($device,nets) drain gate source
+
+        if {$type eq "n"} {
+            set y [expr {$nmos_top - $mos($device,centre) - $mos($device,half)}]
+            set drain_via $drain_via_n
+            set gate_via  $gate_via_n
+            set outward   1
+        } else {
+            set y [expr {$pmos_bottom - $mos($device,centre) + $mos($device,half)}]
+            set drain_via $drain_via_p
+            set gate_via  $gate_via_p
+            set outward   -1
+        }
+        place restorer_$device $x $y
+
+        # strips out to the via row, even strips drains
+        set centre [expr {$y + $mos($device,centre)}]
+        set end [expr {$drain_via + $outward * 0.15}]
+        for {set k 0} {$k <= $mos($device,nf)} {incr k} {
+            set strip [expr {$x + $mos($device,strip) + $k * $mos($device,pitch)}]
+            rect m1 [expr {$strip - 0.13}] [expr {min($centre, $end)}] \
+                    [expr {$strip + 0.13}] [expr {max($centre, $end)}]
+            terminal drain_$type [expr {$k % 2 == 0 ? $drain : $source}] $strip $drain_via
+        }
+
+        # gate leg out to the via row
+        set pad [expr {$y + $mos($device,gate)}]
+        set end [expr {$gate_via - $outward * 0.15}]
+        rect m1 [expr {$x - 0.13}] [expr {min($pad, $end)}] [expr {$x + 0.13}] [expr {max($pad, $end)}]
+        terminal gate_$type $gate $x $gate_via
+    }
+}
+set nmos_right [expr {$cursor(n) - $device_gap}]
+set pmos_right [expr {$cursor(p) - $device_gap}]
+
+# ============================================================================
+# Wells and taps
+# ============================================================================
+
+# ptap under the whole NMOS row, ntap over the whole PMOS row
+set tap_left [expr {$rows_left - 0.6}]
+
+tap p $tap_left $ptap_low [expr {$nmos_right + 0.6}] $ptap_high
+foreach x [list [expr {$tap_left + 0.2}] [expr {$nmos_right + 0.4}]] {
+    terminal gate_n VSS $x [expr {($ptap_low + $ptap_high) / 2.0}]
+}
+
+rect nwell [expr {$tap_left - 0.4}] [expr {$pmos_bottom - 0.6}] \
+           [expr {$pmos_right + 1.0}] [expr {$ntap_high + 0.5}]
+tap n $tap_left $ntap_low [expr {$pmos_right + 0.6}] $ntap_high
+foreach x [list [expr {$tap_left + 0.2}] [expr {$pmos_right + 0.4}]] {
+    terminal gate_p VDD $x [expr {($ntap_low + $ntap_high) / 2.0}]
+}
+
+# ============================================================================
+# Resistors
+# ============================================================================
+
+# Each resistor is drawn as equal straight segments joined at alternate
+# ends, east of the rows, with both ends on the NMOS via row.
+set x [expr {max($nmos_right, $pmos_right) + 2.5}]
+set bottom $drain_via_n
+foreach {device w l segments end1 end2} $resistors {
+    set y [expr {$bottom - $head($device,bottom)}]
+    set top [expr {$y + $head($device,top)}]
+    set ends [list $end1 $x $end2 [expr {$x + ($segments - 1) * $segment_pitch}]]
+    for {set index 0} {$index < $segments} {incr index} {
+        place rhigh_$device $x $y
+        if {$index < $segments - 1} {
+            set joint [expr {$index % 2 == 0 ? $top : $bottom}]
+            rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
+                    [expr {$x + $segment_pitch + 0.23}] [expr {$joint + 0.15}]
+        }
+        set x [expr {$x + $segment_pitch}]
+    }
+    foreach {net position} $ends {
+        rect m1 [expr {$position - 0.23}] [expr {$bottom - 0.15}] \
+                [expr {$position + 0.23}] [expr {$bottom + 0.15}]
+        terminal drain_n $net $position $bottom
+    }
+    set x [expr {$x + $segment_pitch}]
+}
+set block_right $x
+
+# ============================================================================
+# Capacitor array
+# ============================================================================
+
+# The first array is west of the second, which sits over the third. All
+# bottom plates share one Metal5 plane at VSS over the transistors. The gap
+# between the eastern arrays keeps their top plates apart (TM1.b).
+lassign $array_names west upper lower
+lassign [size cap_cmim_$west]  west_width  west_height
+lassign [size cap_cmim_$upper] upper_width upper_height
+lassign [size cap_cmim_$lower] lower_width lower_height
+
+set plate_gap    2.0
+set array_left   -2.0
+set array_bottom [expr {$block_middle - $west_height / 2.0}]
+set east_left    [expr {$array_left + $west_width + 0.6}]
+set east_x       [expr {$east_left + $upper_width / 2.0}]
+set array_right  [expr {$east_left + $upper_width}]
+if {$array_right < $block_right} {
+    error "the transistors and resistors reach beyond the capacitor array"
+}
+
+set plate_centre($west)  [list [expr {$array_left + $west_width / 2.0}] $block_middle]
+set plate_centre($lower) [list $east_x [expr {$array_bottom + $lower_height / 2.0}]]
+set upper_bottom [expr {$array_bottom + $lower_height + $plate_gap}]
+set plate_centre($upper) [list $east_x [expr {$upper_bottom + $upper_height / 2.0}]]
+set upper_top    [expr {$upper_bottom + $upper_height}]
+
+foreach array [list $west $upper $lower] {
+    place cap_cmim_$array {*}$plate_centre($array)
+}
+
+# plane over both halves and every gap
+rect m5 $array_left $array_bottom $east_left [expr {$array_bottom + $west_height}]
+rect m5 $east_left $array_bottom $array_right $upper_top
+rect m5 [expr {$east_left - 0.6}] $array_bottom $east_left [expr {min($upper_top, $array_bottom + $west_height)}]
+
+# ============================================================================
+# Top plates
+# ============================================================================
+
+# TopVia1 needs 0.1 um of Metal5 and 0.42 um of TopMetal1 around its cut.
+# The TopMetal1 over it is painted by the caller.
+proc island {net x y} {
+    rect m5 [expr {$x - 1.0}] [expr {$y - 1.3}] [expr {$x + 1.0}] [expr {$y + 0.7}]
+    via 5 $x $y 0.31
+    set ::column($net) $x
+    lappend ::plate_vias($net) [expr {$y - 0.9}]
+}
+
+# Top plate columns of an array join a TopMetal1 bar beyond its edge, which
+# keeps 1.7 um from the plates. Each tab is as wide as the generator's own
+# joint between rows, and reaches 1.5 um into the array to meet a single row.
+proc bar {array side} {
+    lassign $::plates($array) w nx
+    lassign $::plate_centre($array) x y
+    lassign [size cap_cmim_$array] width height
+    set pitch [expr {$w + 1.8}]
+    set half  [expr {$w / 2.0 - 0.2}]
+    set first [expr {$x - ($nx - 1) * $pitch / 2.0}]
+    set last  [expr {$x + ($nx - 1) * $pitch / 2.0}]
+    set edge  [expr {$y + $side * $height / 2.0}]
+    set inner [expr {$edge - $side * 1.5}]
+    set near  [expr {$edge + $side * 1.7}]
+    set far   [expr {$edge + $side * 3.34}]
+    rect m6 [expr {$first - $half}] [expr {min($near, $far)}] [expr {$last + $half}] [expr {max($near, $far)}]
+    for {set k 0} {$k < $nx} {incr k} {
+        set column_x [expr {$first + $k * $pitch}]
+        rect m6 [expr {$column_x - 0.82}] [expr {min($inner, $near)}] \
+                [expr {$column_x + 0.82}] [expr {max($inner, $near)}]
+    }
+    return [list $first $last [expr {($near + $far) / 2.0}]]
+}
+
+# The eastern islands take the outer columns, so that their Metal4 columns
+# keep apart.
+lassign [bar $west -1] first last y
+island [lindex $plates($west) 2] [expr {($first + $last) / 2.0}] $y
+lassign [bar $lower -1] first last y
+island [lindex $plates($lower) 2] $first $y
+lassign [bar $upper 1] first last y
+island [lindex $plates($upper) 2] $last $y
+
+# ============================================================================
+# Presets
+# ============================================================================
+
+# The presets are stacked west of the array. Each top plate reaches an
+# island beside the stack on TopMetal1, west for the nets of presets over
+# VSS and east for the rest, so that a plate over VSS can join the plane on
+# Metal5 to the east. The bottom plate nets have their columns under the
+# stack.
+set preset_pitch 9.0
+set top_nets {}
+set bottom_nets {}
+foreach {device w top bottom} $presets {
+    if {$top ni $top_nets} {lappend top_nets $top}
+    if {$bottom ni $bottom_nets} {lappend bottom_nets $bottom}
+}
+
+set side_count(-1) 0
+set side_count(1)  0
+foreach net $top_nets {
+    set side 1
+    foreach {device w top bottom} $presets {
+        if {$top eq $net && $bottom eq "VSS"} {set side -1}
+    }
+    set island_offset($net) [expr {$side * (5.1 + 1.8 * $side_count($side))}]
+    incr side_count($side)
+}
+set east_reach [expr {5.1 + 1.8 * max($side_count(1) - 1, 0) + 1.0}]
+set preset_x [expr {$array_left - 2.5 - $east_reach}]
+
+set index 0
+foreach net $bottom_nets {
+    if {[info exists island_offset($net)]} {
+        error "net $net is both a top and a bottom plate of the presets"
+    }
+    set column($net) [expr {$preset_x + ($index - ([llength $bottom_nets] - 1) / 2.0) * $column_pitch}]
+    incr index
+}
+
+set count [expr {[llength $presets] / 4}]
+set y [expr {$block_middle - ($count - 1) * $preset_pitch / 2.0}]
+foreach {device w top bottom} $presets {
+    place cap_cmim_$device $preset_x $y
+    lappend plate_vias($bottom) $y
+
+    set x [expr {$preset_x + $island_offset($top)}]
+    island $top $x $y
+    rect m6 [expr {min($x - 0.82, $preset_x)}] [expr {$y - 0.82}] \
+            [expr {max($x + 0.82, $preset_x)}] [expr {$y + 0.82}]
+
+    if {$bottom eq "VSS"} {
+        set half [expr {[lindex [size cap_cmim_$device] 0] / 2.0}]
+        rect m5 [expr {$preset_x + $half - 0.1}] [expr {$y - 1.5}] [expr {$array_left + 0.1}] [expr {$y + 1.5}]
+    }
+    set y [expr {$y + $preset_pitch}]
+}
+
+# ============================================================================
+# Tracks and stubs
+# ============================================================================
+
+foreach channel $channels {
+    foreach net $channel_nets($channel) {
+        set span {}
+        foreach item $terminals($channel) {
+            lassign $item name x y
+            if {$name eq $net} {lappend span $x}
+        }
+        set y [track_y $channel $net]
+        if {[info exists column($net)]} {
+            lappend span $column($net)
+            lappend column_tracks($net) $y
+        }
+        set low  [expr {min([tcl::mathfunc::min {*}$span] - 0.3, [tcl::mathfunc::max {*}$span] - 0.7)}]
+        set high [expr {max([tcl::mathfunc::max {*}$span] + 0.3, $low + 1.0)}]
+        rect m3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+        set track_start($channel,$net) $low
+    }
+    foreach item $terminals($channel) {
+        lassign $item net x from
+        set to [track_y $channel $net]
+        rect m2 [expr {$x - 0.1}] [expr {min($from, $to) - 0.15}] [expr {$x + 0.1}] [expr {max($from, $to) + 0.15}]
+        via 1 $x $from
+        via 2 $x $to
+    }
+}
+
+# ============================================================================
+# Columns
+# ============================================================================
+
+foreach net [array names column] {
+    set x $column($net)
+    set tracks {}
+    set plate {}
+    if {[info exists column_tracks($net)]} {
+        set tracks $column_tracks($net)
+    }
+    if {[info exists plate_vias($net)]} {
+        set plate $plate_vias($net)
+    }
+    if {$tracks eq {}} {
+        error "net $net has a column but no track"
+    }
+    set ys [concat $tracks $plate]
+    rect m4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    foreach y $tracks {
+        via 3 $x $y
+    }
+    foreach y $plate {
+        via 4 $x $y
+    }
+}
+
+foreach item $cuts {
+    lassign $item level x y half
+    rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+# Labels sit at the west end of a track, clear of its vias.
+foreach {name channel} {
+    VDD   gate_p
+    VSS   gate_n
+    on    drain_n
+    on_b  drain_n
+    gate  drain_n
+    tmr   drain_n
+    tmrx  drain_n
+    dets  gate_n
+    sets  drain_n
+} {
+    port_label $name m3 [expr {$track_start($channel,$name) + 0.1}] [track_y $channel $name]
+}
+
+gds write $gds
+quit -noprompt
