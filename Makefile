@@ -28,15 +28,15 @@ netlist/clamp_array.spice: scripts/gen_clamp_array.py
 # ============================================================================
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY ?= $(PYTHON_EXE)
-DRAWN      := clamp_unit detector driver restorer
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+DRAWN      := clamp_unit detector driver restorer mode_switch
 RES_BLOCKS := detector restorer
 GDS        := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
 
 # Magic leaves the resistor marker layers out of its GDS, so they are added after.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
@@ -66,12 +66,12 @@ sim: setup netlists
 	done
 
 # The crossings of the ranges, outside CI; doc/crossings.rst keeps the figures.
-CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot_lv ss_cold_rcmin
+CROSSINGS := sf_cold fs_cold fs_hot ff_hot_lv ss_cold_rcmin
 
 crossings: setup netlists layout
 	@set -e; for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings.toml $(filter-out pulse_vf,$(BENCHES)) \
-	        --corner $$corner --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
+	        --corner $$corner --samples 0 --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
 	done
 
 # ============================================================================

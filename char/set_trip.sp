@@ -39,9 +39,9 @@ xcgate     gate_drv 0     cparasitic c=0.2p
 xcon       on       0     cparasitic c=0.01p
 cload      gate     0     15p
 
-* The timer reset latch is held released. Below about 0.2 V the lockout
-* cannot clear it, and it drifts to reset within a run and helps the keeper,
-* which the 1 us ramp passes through too fast to rely on.
+* The reset-window latch is held released. Below about 0.2 V it is not
+* resolved, and it drifts to reset within a run and helps the keeper, which
+* the 1 us ramp passes through too fast to rely on.
 vhold      xrestorer.rst  0  dc 0
 
 * start reset

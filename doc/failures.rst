@@ -151,3 +151,34 @@ carries 10 to 31 mA at 1.08 to 1.32 V of gate drive. Under a discharge the
 driver runs from the stressed rail, so the bench now ties the gate to the
 unit's own VDD through 100 ohm, and the unit holds 1.73 to 1.77 V on both
 the schematic and the extracted layout.
+
+14 Extracted array too slow to simulate
+=======================================
+
+With the drawn blocks in the rows, pulse_powered ran for more than 260 s at
+each corner and release for about 100 s, against 36 s and 15 s on the
+schematic. Magic writes each of the 40 fingers of a clamp unit as its own
+transistor, so the array became 640 devices. ``scripts/merge_fingers.py`` now
+joins the fingers of each device in the extracted netlist (summed width, ng,
+junction areas on their own side), and the rows simulate that netlist. At
+ff_hot the merged and the unmerged extraction agree to 0.2 nA of 2.38 uA on
+idd, 0.8 mV on pulse_1a and 0.1 % on the on-times.
+
+15 Timer capacitor gate too weak at ss_cold
+===========================================
+
+The block row of the drawn mode_switch read 144 mV between ``tmr`` and
+``tmrx`` at ss_cold, on the schematic and the layout alike, against its 50 mV.
+The 0.5 um transmission gate is near threshold at mid-rail at 1.08 V and
+-40 C, some 140 kohm. Both of its devices are now 3 um in two fingers, and the
+row reads 43 mV.
+
+16 Gate at power-up at the sf_hot crossing
+==========================================
+
+The crossings run read a gate peak of 112 mV during power-up at sf_hot (slow
+NMOS, fast PMOS, 125 C), against the 100 mV of the start-up rows. Below about
+0.3 V of supply the leakage of the last driver PMOS and the boost PMOS is held
+only by the NMOS pull-downs. The restorer's gate pull-down went from 20 to
+40 um, which gives 96 mV, and sf_hot is now a corner of the sign-off
+configuration.

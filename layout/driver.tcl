@@ -2,18 +2,11 @@
 # driver.tcl  gate driver layout, Magic batch script
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] rows.tcl]
+
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 proc vertical {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
@@ -41,21 +34,6 @@ proc bus {x1 y1 x2 y2 top} {
     for {set level 2} {$level < $top} {incr level} {
         rect via$level [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     }
-}
-
-# tap strip
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}sd $x1 $y1 $x2 $y2
-    rect ${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
-}
-
-proc port_label {text layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-    select area label
-    port make
-    select clear
 }
 
 # ============================================================================
@@ -144,10 +122,7 @@ set cells {
 }
 
 foreach {cell kind width length count} $cells {
-    load $cell
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $common \
-        [list w $width l $length nf $count]]
+    generate $cell $kind [dict merge $common [list w $width l $length nf $count]]
     set dimensions($cell) [list $width $length $count]
 }
 
@@ -188,8 +163,7 @@ set placement [list \
 ]
 
 foreach {name cell x y} $placement {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    place $cell $x $y
     set place($name) [list $x $y]
     set size($name)  $dimensions($cell)
 }

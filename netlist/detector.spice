@@ -15,7 +15,7 @@ xcslow1 VDD  dets     cap_cmim w=25.8u l=25.8u   ; 4 pF
 xcslow2 VDD  dets     cap_cmim w=25.8u l=25.8u   ; drawn as four plates, each under 30 um
 xcslow3 VDD  dets     cap_cmim w=25.8u l=25.8u
 xcslow4 VDD  dets     cap_cmim w=25.8u l=25.8u
-xrslow  dets VSS  VSS rhigh    w=0.5u  l=84u     ; 250 kohm
+xrslow  dets VSS  VSS rhigh    w=0.5u  l=84u     ; 272 kohm
 xmsetn  on_b sets VSS VSS sg13_lv_nmos w=1u    l=0.13u   ; sets is held low in fast mode
 
 .ends detector

@@ -14,8 +14,8 @@ xmkn2   on     on_b   VSS    VSS sg13_lv_nmos w=0.3u  l=0.5u    ; weak, so the s
 xcpreb  VDD    on_b          cap_cmim w=5.8u  l=5.8u    ; 50 fF, on_b follows VDD at power-up
 xcpre   on     VSS           cap_cmim w=5.8u  l=5.8u    ; 50 fF, on stays at VSS
 
-* on-time timer, tau 0.93 us fast and 3.1 us standard
-xrtmr   on     tmr    VSS    rhigh    w=0.5u  l=79u     ; 233 kohm
+* on-time timer, tau 1.0 us fast and 3.5 us standard
+xrtmr   on     tmr    VSS    rhigh    w=0.5u  l=79u     ; 256 kohm
 xctmr0  tmr    VSS           cap_cmim w=25.8u l=25.8u   ; 4 pF in four parts
 xctmr1  tmr    VSS           cap_cmim w=25.8u l=25.8u
 xctmr2  tmr    VSS           cap_cmim w=25.8u l=25.8u
@@ -58,7 +58,7 @@ xmrip   rst_n  rst    VDD    VDD sg13_lv_pmos w=0.3u  l=0.13u
 xmrin   rst_n  rst    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 
 * window timer, about 0.3 us and ten detb time constants
-xrwin   rst    win    VSS    rhigh    w=0.5u  l=83u     ; 225 kohm, same material as the edge RC
+xrwin   rst    win    VSS    rhigh    w=0.5u  l=83u     ; 269 kohm, same material as the edge RC
 xcwin0  win    VSS           cap_cmim w=25.8u l=25.8u   ; 2 pF in two parts
 xcwin1  win    VSS           cap_cmim w=25.8u l=25.8u
 xmwclr  win    rst_n  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u   ; only once the latch has let go, to avoid a stall
@@ -69,8 +69,8 @@ xmdn    done_b win    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmrstn  on     rst    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; beats the 6 um set PMOS and xmkp2
 xmrstp  on_b   rst_b  VDD    VDD sg13_lv_pmos w=4u    l=0.13u   ; beats the 1 um set NMOS
 
-* idle level on tmr, dets and rst, one set NMOS current against a weak load
-xmil1   il1    VSS    VDD    VDD sg13_lv_pmos w=0.15u l=10u     ; four in series, about 50 nA
+* idle detector on tmr, dets and rst, ratioed against a weak load
+xmil1   il1    VSS    VDD    VDD sg13_lv_pmos w=0.15u l=10u     ; four in series, 0.16 to 0.21 uA at 1.32 V
 xmil2   il2    VSS    il1    VDD sg13_lv_pmos w=0.15u l=10u
 xmil3   il3    VSS    il2    VDD sg13_lv_pmos w=0.15u l=10u
 xmil4   idle   VSS    il3    VDD sg13_lv_pmos w=0.15u l=10u
@@ -90,6 +90,6 @@ xmln4   lock_b lock   VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmhold  sets   lock   VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; far stronger than the dets gate
 
 * gate pull-down while reset
-xmgpd   gate   on_b   VSS    VSS sg13_lv_nmos w=20u   l=0.13u ng=4  ; holds the gate below the driver's working supply
+xmgpd   gate   on_b   VSS    VSS sg13_lv_nmos w=40u   l=0.13u ng=8  ; gate peak at power-up 96 mV at sf_hot, 111 mV with 20 um
 
 .ends restorer

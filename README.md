@@ -4,9 +4,13 @@ railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2. A
 30 ns RC detects the edge of a discharge and turns on 6400 um of thick-oxide
 NMOS between the rails, at once through a boost PMOS and then through a keeper
 latch and a tapered driver. A timer started only by the latch releases it after
-about 1 us (fast mode) or 3 us (standard mode), and a lockout keeps the release
-step from setting it again. Standby current on the schematic is 11 nA at tt and
-2.3 uA at 125 C on the fast corner, from the sign-off run in the table below.
+about 1 us (fast mode) or 3 us (standard mode). The release is a fixed
+sequence: a Schmitt trigger on the timer starts a reset window of about ten
+edge time constants, during which the keeper is held reset and the timer is
+cleared, and a slow-path lockout holds the standard-mode detector off until
+its node has returned near VSS. A discharge that arrives after the window sets
+the keeper again and gets a whole on-time. All five blocks are drawn, and
+every row below is simulated on their extracted layouts.
 
 ## Block diagram
 
@@ -30,15 +34,15 @@ VDD| detector |-------+------------>| restorer  |----->| driver |------->| clamp
 
 The blocks and ports are listed in the next table.
 
-| Block       | File                      | Ports                                | Content |
-|-------------|---------------------------|--------------------------------------|---------|
-| detector    | netlist/detector.spice    | VDD VSS on on_b detb dets sets       | 30 ns and 1 us edge RCs, set PMOS and set NMOS |
-| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx        | keeper latch with capacitive preset, timer, trip and lockout, gate pull-down |
-| driver      | netlist/driver.spice      | VDD VSS on detb gate                 | four-stage taper, foot NMOS, boost PMOS |
-| clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                         | 400 um of sg13_hv_nmos and 2.5 pF of cap_cmim across the rail |
-| clamp_array | netlist/clamp_array.spice | VDD VSS gate                         | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
-| mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx      | MODE pull-down, decode, two transmission gates and holds |
-| railclamp   | netlist/railclamp.spice   | VDD VSS MODE                         | top level and wire load estimates |
+| Block       | File                      | Ports                                   | Content |
+|-------------|---------------------------|-----------------------------------------|---------|
+| detector    | netlist/detector.spice    | VDD VSS on on_b detb dets sets          | 30 ns and 1 us edge RCs, set PMOS and set NMOS |
+| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets | keeper latch with capacitive preset, timer, Schmitt trigger, reset window, lockout, gate pull-down |
+| driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper, foot NMOS, boost PMOS |
+| clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                            | 400 um of sg13_hv_nmos and 2.5 pF of cap_cmim across the rail |
+| clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
+| mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx         | MODE pull-down, decode, two transmission gates and holds |
+| railclamp   | netlist/railclamp.spice   | VDD VSS MODE                            | top level and wire load estimates |
 
 MODE tied to VDD selects fast mode, for supplies that ramp in 1 us. MODE open or
 tied to VSS selects standard mode. The pull-down on MODE releases once MODE
@@ -47,73 +51,114 @@ reads high, so it draws no current in fast mode.
 ## Results
 
 The table gives every row of signoff/railclamp.toml with its limit, the worst
-figure over the corners it names, and the corner where that falls. All figures
-come from the schematic netlists in ngspice (no block is drawn yet), in the
-whole sign-off run `signoff run signoff/railclamp.toml` of this revision, read
-from build/signoff/railclamp/spec/values.csv. Rows from `refires_ontime_fast`
-down are the project's own. Rows that the specification asks of an extracted
-layout are met on the schematic only, and stay open in signoff/pending.
+figure over the corners it names, and the corner where that falls. The figures
+are from the whole sign-off run `signoff run signoff/railclamp.toml` of this
+revision (the last step of `make test`), read from
+build/signoff/railclamp/spec/values.csv. Every block is simulated from its
+extracted layout (capacitance only, fingers joined by scripts/merge_fingers.py);
+the array bus and the wiring between blocks stay estimated in
+netlist/clamp_array.spice and netlist/railclamp.spice. Rows from
+`refires_ontime_fast` down are the project's own, and rows with rsrc sweep the
+source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
+corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
+corners, because the crossings run found the start-up of the gate worst there
+(doc/crossings.rst).
 
-| Row                  | Limit    | Unit | Worst     | Corner                 | Netlist   | Status           |
-|----------------------|----------|------|-----------|------------------------|-----------|------------------|
-| idd_typ_std          | <= 200   | nA   | 10.68     | tt                     | schematic | met              |
-| idd_typ_fast         | <= 200   | nA   | 10.21     | tt                     | schematic | met              |
-| idd_hot_std          | <= 5000  | nA   | 2267      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_fast         | <= 5000  | nA   | 2260      | ff_hot_rcmax           | schematic | met              |
-| idd_hot_std_stretch  | <= 1000  | nA   | 2267      | ff_hot_rcmax           | schematic | missed (stretch) |
-| idd_hot_fast_stretch | <= 1000  | nA   | 2260      | ff_hot_rcmax           | schematic | missed (stretch) |
-| peak_1a_std          | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
-| peak_1a_fast         | <= 2.8   | V    | 2.156     | ss_hot                 | schematic | met              |
-| peak_vf_std          | <= 3.3   | V    | 3.752     | ss_hot                 | schematic | missed (stretch) |
-| peak_vf_fast         | <= 3.3   | V    | 3.787     | ss_hot                 | schematic | missed (stretch) |
-| ontime_fast          | 0.3 to 3 | us   | 0.7448    | ff_hot                 | schematic | met              |
-| ontime_std           | 1 to 10  | us   | 2.49      | ff_hot                 | schematic | met              |
-| ramp_fast            | <= 1     | mA   | 0.07428   | ss_cold                | schematic | met              |
-| ramp_fast_mismatch   | <= 1     | mA   | 0.07312   | ff_hot_rcmax sample 19 | schematic | met              |
-| function_tt          | <= 2.8   | V    | 2.305     | tt                     | schematic | met              |
-| release_tt           | <= 0.2   | uA   | 0.01068   | tt                     | schematic | met              |
-| function             | <= 2.8   | V    | 2.305     | tt                     | schematic | met              |
-| release              | <= 5     | uA   | 2.267     | ff_hot_rcmax           | schematic | met              |
-| startup_std          | <= 100   | mV   | 86.35     | ss_cold                | schematic | met              |
-| startup_fast         | <= 100   | mV   | 86.36     | ss_cold                | schematic | met              |
-| model_peak_1a        | <= 10    | %    | not built |                        |           | pending          |
-| refires_ontime_fast  | <= 0     |      | 0         | tt                     | schematic | met              |
-| refires_ontime_std   | <= 0     |      | 0         | tt                     | schematic | met              |
-| refires_powered      | <= 0     |      | 0         | tt                     | schematic | met              |
-| on_peak              | <= 100   | mV   | 15.39     | ff_hot_rcmax           | schematic | met              |
-| glitch_step_fast     | <= 1     | mA   | 0.0003986 | ff_hot                 | schematic | met              |
-| glitch_step_std      | <= 1     | mA   | 0.0003986 | ff_hot                 | schematic | met              |
-| glitch_brown_fast    | <= 1     | mA   | 0.0003487 | ff_hot_rcmax           | schematic | met              |
-| glitch_brown_std     | <= 1     | mA   | 0.0003482 | ff_hot_rcmax           | schematic | met              |
-| glitch_mode_up       | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
-| glitch_mode_down     | <= 1     | mA   | 0.0003482 | ff_hot                 | schematic | met              |
+| Row                           | Limit    | Unit | Worst     | Corner                       | Netlist   | Status           |
+|-------------------------------|----------|------|-----------|------------------------------|-----------|------------------|
+| idd_typ_std                   | <= 200   | nA   | 12.05     | tt                           | extracted | met              |
+| idd_typ_fast                  | <= 200   | nA   | 11.5      | tt                           | extracted | met              |
+| idd_hot_std                   | <= 5000  | nA   | 2394      | ff_hot_rcmax                 | extracted | met              |
+| idd_hot_fast                  | <= 5000  | nA   | 2386      | ff_hot_rcmax                 | extracted | met              |
+| idd_hot_std_stretch           | <= 1000  | nA   | 2394      | ff_hot_rcmax                 | extracted | missed (stretch) |
+| idd_hot_fast_stretch          | <= 1000  | nA   | 2386      | ff_hot_rcmax                 | extracted | missed (stretch) |
+| peak_1a_std                   | <= 2.8   | V    | 2.156     | ss_hot                       | extracted | met              |
+| peak_1a_fast                  | <= 2.8   | V    | 2.157     | ss_hot                       | extracted | met              |
+| peak_vf_std                   | <= 3.3   | V    | 3.727     | ss_hot                       | extracted | missed (stretch) |
+| peak_vf_fast                  | <= 3.3   | V    | 3.733     | ss_hot                       | extracted | missed (stretch) |
+| ontime_fast                   | 0.3 to 3 | us   | 0.5519    | ff_hot                       | extracted | met              |
+| ontime_std                    | 1 to 10  | us   | 1.722     | ff_hot                       | extracted | met              |
+| ramp_fast                     | <= 1     | mA   | 0.08844   | ss_cold                      | extracted | met              |
+| ramp_fast_mismatch            | <= 1     | mA   | 0.08372   | ff_hot_rcmax sample 5        | extracted | met              |
+| function_tt                   | <= 2.8   | V    | 2.418     | tt                           | extracted | met              |
+| release_tt                    | <= 0.2   | uA   | 0.01205   | tt                           | extracted | met              |
+| function                      | <= 2.8   | V    | 2.491     | sf_hot                       | extracted | met              |
+| release                       | <= 5     | uA   | 2.394     | ff_hot_rcmax                 | extracted | met              |
+| startup_std                   | <= 100   | mV   | 96.12     | sf_hot                       | extracted | met              |
+| startup_fast                  | <= 100   | mV   | 96.23     | sf_hot                       | extracted | met              |
+| model_peak_1a                 | <= 10    | %    | not built |                              |           | pending          |
+| refires_ontime_fast           | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_ontime_std            | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_powered               | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_release_std           | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_release_fast          | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_release_std_mismatch  | <= 0     |      | 0         | every run                    | extracted | met              |
+| refires_release_fast_mismatch | <= 0     |      | 0         | every run                    | extracted | met              |
+| detb_settled_std              | <= 10    | mV   | 0.268     | ff_hot_rcmax rsrc=0.2        | extracted | met              |
+| detb_settled_fast             | <= 10    | mV   | 0.268     | ff_hot_rcmax rsrc=0.2        | extracted | met              |
+| second_pulse_std              | <= 2.8   | V    | 2.49      | sf_hot                       | extracted | met              |
+| second_pulse_fast             | <= 2.8   | V    | 2.497     | sf_hot                       | extracted | met              |
+| on_peak                       | <= 100   | mV   | 22.71     | ss_cold                      | extracted | met              |
+| glitch_step_fast              | <= 1     | mA   | 0.01305   | ff_hot_rcmax                 | extracted | met              |
+| glitch_step_std               | <= 1     | mA   | 0.01317   | ff_hot_rcmax                 | extracted | met              |
+| glitch_brown_fast             | <= 1     | mA   | 0.07058   | ff_hot_rcmax                 | extracted | met              |
+| glitch_brown_std              | <= 1     | mA   | 0.005946  | ff_hot_rcmax                 | extracted | met              |
+| glitch_mode_up                | <= 1     | mA   | 0.02138   | ff_hot_rcmax                 | extracted | met              |
+| glitch_mode_down              | <= 1     | mA   | 0.1007    | ff_hot                       | extracted | met              |
+| glitch_mode_release           | <= 1     | mA   | 4.387e-05 | ss_cold                      | extracted | met              |
 
-The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took 88 s on 8 cores.
+Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
+kind analog, with zero DRC errors, an LVS match and one row on the block alone
+at tt, ss_cold and ff_hot on its extracted layout. The next table gives the
+drawn blocks with the worst figure of that row, from the same `make test`.
+
+| Block       | Size, um      | Row                            | Limit        | Worst     | Corner  |
+|-------------|---------------|--------------------------------|--------------|-----------|---------|
+| clamp_unit  | 95.0 x 24.0   | VDD at 62.5 mA, gate on VDD    | <= 2.2 V     | 1.77 V    | ss_cold |
+| detector    | 85.1 x 77.2   | detb time constant             | 15 to 60 ns  | 58.1 ns   | ss_cold |
+| driver      | 69.0 x 47.6   | gate rise into 15 pF           | <= 20 ns     | 3.01 ns   | ss_cold |
+| restorer    | 156.0 x 91.4  | timer on-time, fast mode       | 0.3 to 3 us  | 0.537 us  | ff_hot  |
+| mode_switch | 31.9 x 22.8   | tmrx behind tmr, standard mode | <= 50 mV     | 43.3 mV   | ss_cold |
+
+The pictures of the layouts are in doc/plots/layout_*.png. The project's own
+rule script (layout/rules.py) finds no LU.b or wide-metal spacing violation in
+any of them.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
 - `make sim` runs every bench at tt and prints the rows it judges.
-- `make test` runs the project's own tests, then `signoff run signoff/railclamp.toml` over every corner, mismatch run and planted fault, and prints signoff/pending.
+- `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, and prints signoff/pending.
 
-`make char` measures leakage and drive per um of the kit's MOS devices
-(doc/device_choice.rst), and `make set-trip` sweeps the set trip point of the
-latch against VDD (doc/set_trip.rst).
+The other targets are listed in the next table.
+
+| Target            | Result |
+|-------------------|--------|
+| make layout       | build/layout/BLOCK.gds from layout/BLOCK.tcl, and build/merged/BLOCK.spice, the extraction that the rows simulate |
+| make rules        | LU.b and the wide-metal spacing rules measured on every drawn GDS by layout/rules.py |
+| make layout-plots | doc/plots/layout_BLOCK.png |
+| make crossings    | every bench but pulse_vf at the crossing corners of signoff/crossings.toml (doc/crossings.rst), outside CI |
+| make char         | leakage and drive per um of the kit's MOS devices (doc/device_choice.rst) |
+| make set-trip     | set trip point of the latch against VDD (doc/set_trip.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
-ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
-is listed in signoff/pending, which holds every row and part not met or not
-built yet. The clamp has no clocked logic (the mode decode is two static
-inverters), so the check's logic items (self-checking logic bench, reset test
-and place-and-route flow) have nothing to act on and do not apply.
+ngspice, Magic, the klayout Python module and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that fails is listed in signoff/pending,
+which holds every row and part not met or not built yet. The clamp has no
+clocked logic (the mode decode is two static inverters), so the check's logic
+items (self-checking logic bench, reset test and place-and-route flow) have
+nothing to act on and do not apply.
+
+CITIME
 
 ## Documents
 
 | File                    | Content |
 |-------------------------|---------|
-| doc/design_review.rst   | reviewed faults of the plan, fixes and status |
+| doc/design_review.rst   | reviewed faults of the plan and the first cut, fixes and status |
 | doc/failures.rst        | design failures met so far, with cause and fix |
+| doc/crossings.rst       | the whole clamp at the crossings of the ranges |
 | doc/device_choice.rst   | oxide and length of the array, driver and boost |
 | doc/set_trip.rst        | set trip point of the latch against VDD |
