@@ -8,9 +8,9 @@ was then read as a designer reads it, netlists, benches and waveforms, and the
 release plan was reviewed again (R9 to R13). Each fault is one row below, with
 its fix and the run that covers it. Status figures are from the whole sign-off
 run of this revision (``make test``, ``build/signoff/railclamp/report.json``),
-in which detector, restorer, driver and clamp_unit are simulated from their
-extracted layouts and mode_switch and the top-level wiring from the schematic
-and its estimates, unless a row says otherwise.
+in which every block is simulated from its extracted layout and the wiring
+between blocks and along the array bus from estimates, unless a row says
+otherwise.
 
 1 Findings
 ==========

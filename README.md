@@ -151,7 +151,7 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-CITIME
+The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took CITIME on 8 cores.
 
 ## Documents
 
