@@ -38,6 +38,7 @@ layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
 # Magic leaves the resistor marker layers out of its GDS, so they are added after.
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
 	$(if $(filter $*,$(RES_BLOCKS)),$(KLAYOUT_PY) layout/res_layers.py $@)
