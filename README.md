@@ -152,9 +152,9 @@ items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
 The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took
-7 min 41 s on 8 cores, of which the whole-clamp sign-off took 5 min 8 s for
-its rows and 71 s for its planted faults. The longest single simulation was
-pulse_powered at tt, 59 s with one ngspice thread.
+6 min 46 s on 8 cores, of which the whole-clamp sign-off took 4 min 27 s for
+its rows and 69 s for its planted faults. The longest single simulation was
+pulse_powered at tt, 48 s with one ngspice thread.
 
 ## Documents
 
