@@ -154,7 +154,7 @@ nothing to act on and do not apply.
 The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took
 6 min 46 s on 8 cores, of which the whole-clamp sign-off took 4 min 27 s for
 its rows and 69 s for its planted faults. The longest single simulation was
-pulse_powered at tt, 48 s with one ngspice thread.
+pulse_powered at ss_cold, 46 s with one ngspice thread.
 
 ## Documents
 
