@@ -84,7 +84,6 @@ def merge_text(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")
     groups = {}
-    order = []
     output = []
     for line in lines:
         device = parse_mos(line)
@@ -99,13 +98,12 @@ def merge_text(text):
                round(value(parameters["l"]) * 1e9), round(finger * 1e9))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             output.append(key)
         groups[key].append(device)
     text = "\n".join(merge(groups[item]) if isinstance(item, tuple) else item
                      for item in output) + "\n"
     note = "* fingers merged by scripts/merge_fingers.py\n"
-    return note + text, len(order), sum(map(len, groups.values()))
+    return note + text, len(groups), sum(map(len, groups.values()))
 
 # ============================================================================
 # Command
