@@ -5,9 +5,9 @@
 PYTHON        ?= python3
 CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
-BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release ramp_fast glitch
+BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending char set-trip clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip clean
 
 all: netlists
 
@@ -84,6 +84,7 @@ test: setup netlists layout pytest rules
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
 	done; \
+	$(PYTHON) scripts/datasheet.py --check build/signoff/railclamp || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
@@ -97,14 +98,26 @@ pending:
 	@cat signoff/pending
 
 # ============================================================================
+# Datasheet
+# ============================================================================
+
+# Tables and plots of doc/datasheet.rst from the last whole sign-off run
+datasheet: layout-plots
+	$(PYTHON) scripts/datasheet.py build/signoff/railclamp
+
+# ============================================================================
 # Device and trip characterisation
 # ============================================================================
 
-char:
-	$(PYTHON) char/characterise.py
+# signoff sim empties its output folder first, so every corner goes in one
+# call, one at a time.
+char: layout
+	signoff sim signoff/char.toml devices -j 1 --out build/char
+	$(PYTHON) char/characterise.py gather build/char
 
-set-trip: netlists
-	$(PYTHON) char/set_trip.py
+set-trip: netlists layout
+	signoff sim signoff/char.toml set_trip --corner ff_hot,ff_hot_rcmax -j 1 --out build/set_trip
+	$(PYTHON) char/set_trip.py gather build/set_trip
 
 clean:
 	rm -rf build

@@ -24,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 save vddstd vddfast xstd.gate xfast.gate xstd.dets xfast.dets
 save xstd.xrestorer.rst xfast.xrestorer.rst xstd.xrestorer.lock xfast.xrestorer.lock xstd.detb xfast.detb
+save xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b
 tran 2n 30u 0 20n
 
 * reset window and lockout of the last firing
@@ -40,6 +41,6 @@ foreach mode std fast
   let detb_lag_{$mode}_mv   = (vdd_end_{$mode} - detb_end_{$mode})*1e3
   print window_{$mode}_us lockout_{$mode}_us dets_clear_{$mode}_mv detb_lag_{$mode}_mv
 end
-wrdata release.txt vddstd vddfast xstd.gate xfast.gate
+wrdata release.txt vddstd vddfast xstd.gate xfast.gate xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b xstd.xrestorer.rst xfast.xrestorer.rst
 .endc
 .end

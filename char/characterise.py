@@ -5,22 +5,22 @@
 
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
-import spice_run
-
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "char" / "devices.sp"
-RUN_DIR = ROOT / "build" / "char"
-CSV_PATH = RUN_DIR / "devices.csv"
+sys.path.insert(0, str(ROOT / "bench"))
 
-NGSPICE = "ngspice"
-TIMEOUT_S = 300
+import command
+
+DECK = ROOT / "char" / "devices.sp"
+CSV_NAME = "devices.csv"
+BENCH = "devices"
+
+BenchError = command.BenchError
 
 # ============================================================================
-# Devices, corners and figures
+# Devices and figures
 # ============================================================================
 
 # tag in devices.sp, model, drawn length
@@ -36,148 +36,111 @@ DEVICES = [
     ("hvp060", "sg13_hv_pmos", 0.60),
 ]
 
-# corner name, MOS library section, temperature in C
-CORNERS = {
-    "ff_hot": ("mos_ff", 125),
-    "ss_hot": ("mos_ss", 125),
-    "tt":     ("mos_tt", 27),
-}
-
-# column, corner, printed quantity, scale from SI, drain current
-FIGURES = [
-    ("ioff_ff_hot_na_per_um",     "ff_hot", "ioff",    1e9,  True),
-    ("ion_ss_hot_1v08_ma_per_um", "ss_hot", "ion1v08", 1e3,  True),
-    ("ion_ss_hot_2v2_ma_per_um",  "ss_hot", "ion2v2",  1e3,  True),
-    ("cgg_tt_ff_per_um",          "tt",     "cgg",     1e15, False),
+# Every quantity is printed at every corner, with VDD at that corner's supply.
+# quantity, unit, scale from SI, drain current
+QUANTITIES = [
+    ("ioff",   "na_per_um", 1e9,  True),
+    ("ion",    "ma_per_um", 1e3,  True),
+    ("ion2v2", "ma_per_um", 1e3,  True),
+    ("cgg",    "ff_per_um", 1e15, False),
 ]
 
-COLUMNS = ["device", "l_um"] + [figure[0] for figure in FIGURES]
-QUANTITIES = {figure[2] for figure in FIGURES}
-TAGS = {device[0] for device in DEVICES}
+# quantity, corner it is quoted at
+QUOTED = [
+    ("ioff",   "ff_hot"),
+    ("ion",    "ss_hot"),
+    ("ion2v2", "ss_hot"),
+    ("cgg",    "tt"),
+]
 
-RESULT_LINE = re.compile(r"^([a-z0-9]+)_([a-z0-9]+) = (\S+)$")
-WIDTH_LINE = re.compile(r"^width = (\S+)$")
-
-
-CharacterisationError = spice_run.SpiceError
-
-
-# ============================================================================
-# Deck per corner
-# ============================================================================
-
-def corner_deck(template, process, temp_c):
-    deck, lib_count = re.subn(
-        r"^(\.lib\s+cornerMOS(?:lv|hv)\.lib\s+)mos_\w+[ \t]*$",
-        lambda match: match.group(1) + process,
-        template, flags=re.MULTILINE)
-    deck, temp_count = re.subn(
-        r"^\.temp\s+\S+[ \t]*$", f".temp {temp_c}", deck, flags=re.MULTILINE)
-    if lib_count != 2 or temp_count != 1:
-        raise CharacterisationError(
-            f"deck template needs two MOS corner .lib lines and one .temp line, "
-            f"found {lib_count} and {temp_count}")
-    return deck
+UNITS = {quantity: unit for quantity, unit, _, _ in QUANTITIES}
+COLUMNS = ["device", "l_um"] + [f"{quantity}_{unit}"
+                                for quantity, unit, _, _ in QUANTITIES]
+QUOTED_COLUMNS = ["device", "l_um"] + [f"{quantity}_{corner}_{UNITS[quantity]}"
+                                       for quantity, corner in QUOTED]
 
 
 # ============================================================================
-# Running ngspice
+# Deck
 # ============================================================================
 
-def run_corner(corner, template):
-    process, temp_c = CORNERS[corner]
-    deck_path = RUN_DIR / f"{corner}.sp"
-    deck_path.write_text(corner_deck(template, process, temp_c))
-    return spice_run.run(deck_path, NGSPICE, TIMEOUT_S)
+def split_deck(text):
+    """Title line and body of devices.sp, without its .end."""
+    lines = text.rstrip("\n").splitlines()
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{DECK.name} must end with .end")
+    for line in lines:
+        first = line.split(maxsplit=1)[:1]
+        if first and first[0].lower() in (".lib", ".temp", ".include"):
+            raise BenchError(f"{DECK.name} sets its own corner: {line!r}")
+    return lines[0], "\n".join(lines[1:-1])
+
+
+def corner_deck(setting):
+    title, body = split_deck(DECK.read_text())
+    return command.deck(title, body, setting, upper=())
 
 
 # ============================================================================
 # Parsing and checks
 # ============================================================================
 
-parse_number = spice_run.parse_number
+def output_names():
+    return ["width", "supply"] + [f"{quantity}_{tag}"
+                                  for quantity, _, _, _ in QUANTITIES
+                                  for tag, _, _ in DEVICES]
 
 
-def parse_output(text):
-    """Return the printed width in m and {(quantity, tag): value in SI}."""
-    width = None
-    values = {}
-    for raw in text.splitlines():
-        line = raw.strip()
-        first = re.split(r"[\s_=]", line, maxsplit=1)[0]
-        if first == "width":
-            match = WIDTH_LINE.match(line)
-            if not match or width is not None:
-                raise CharacterisationError(f"unparsed line: {line!r}")
-            width = parse_number(match.group(1), line)
-            continue
-        if first not in QUANTITIES:
-            continue
-
-        match = RESULT_LINE.match(line)
-        if not match or match.group(2) not in TAGS:
-            raise CharacterisationError(f"unparsed line: {line!r}")
-        key = (match.group(1), match.group(2))
-        if key in values:
-            raise CharacterisationError(f"value printed twice: {line!r}")
-        values[key] = parse_number(match.group(3), line)
-
-    if width is None or width <= 0:
-        raise CharacterisationError("device width missing or not positive")
-    return width, values
-
-
-def per_um_table(outputs):
-    """Turn the printed output of each corner into one row per device."""
-    parsed = {}
-    for corner in CORNERS:
-        if corner not in outputs:
-            raise CharacterisationError(f"{corner}: no output")
-        try:
-            parsed[corner] = parse_output(outputs[corner])
-        except CharacterisationError as error:
-            raise CharacterisationError(f"{corner}: {error}") from error
+def per_um_rows(stdout, vdd, where):
+    """One row per device, in the units of COLUMNS."""
+    found = command.values(stdout, output_names(), where)
+    width = found["width"]
+    if width <= 0:
+        raise BenchError(f"{where}: width {width:g} is not positive")
+    if not math.isclose(found["supply"], vdd, rel_tol=1e-6):
+        raise BenchError(f"{where}: the deck ran at {found['supply']:g} V, "
+                         f"the corner is at {vdd:g} V")
 
     rows = []
-    missing = []
     for tag, model, length in DEVICES:
         row = {"device": model, "l_um": length}
 
         # The bench ammeters read current into the pin, so PMOS drain
         # currents come out negative and are flipped here.
         sign = -1.0 if model.endswith("pmos") else 1.0
-        for column, corner, quantity, scale, drain in FIGURES:
-            width, values = parsed[corner]
-            if (quantity, tag) not in values:
-                missing.append(f"{corner} {quantity}_{tag}")
-                continue
-            value = values[(quantity, tag)] * scale / (width * 1e6)
+        for quantity, unit, scale, drain in QUANTITIES:
+            value = found[f"{quantity}_{tag}"] * scale / (width * 1e6)
             if drain:
                 value *= sign
-            if not math.isfinite(value) or value <= 0:
-                raise CharacterisationError(
-                    f"{column} of {model} l={length} is {value:g}, "
-                    f"expected a positive number")
-            row[column] = value
+            if value <= 0:
+                raise BenchError(f"{where}: {quantity} of {model} l={length} "
+                                 f"is {value:g}, expected a positive number")
+            row[f"{quantity}_{unit}"] = value
         rows.append(row)
-    if missing:
-        raise CharacterisationError("missing values: " + ", ".join(missing))
     return rows
 
 
+def figures(rows):
+    result = {}
+    for (tag, _, _), row in zip(DEVICES, rows):
+        for quantity, unit, _, _ in QUANTITIES:
+            result[f"{quantity}_{tag}_{unit}"] = row[f"{quantity}_{unit}"]
+    return result
+
+
 # ============================================================================
-# Output
+# Tables
 # ============================================================================
 
-def format_row(row, digits):
+def format_row(row, columns, digits):
     return ([row["device"], f"{row['l_um']:.2f}"] +
-            [f"{row[column]:.{digits}g}" for column in COLUMNS[2:]])
+            [f"{row[column]:.{digits}g}" for column in columns[2:]])
 
 
-def format_table(rows):
-    cells = [COLUMNS] + [format_row(row, 4) for row in rows]
+def format_table(rows, columns):
+    cells = [columns] + [format_row(row, columns, 4) for row in rows]
     widths = [max(len(line[index]) for line in cells)
-              for index in range(len(COLUMNS))]
+              for index in range(len(columns))]
     lines = []
     for line in cells:
         text = [line[0].ljust(widths[0])]
@@ -186,36 +149,96 @@ def format_table(rows):
     return "\n".join(lines)
 
 
-def write_csv(rows, path):
+def write_csv(rows, columns, path, source):
     with open(path, "w", newline="") as handle:
+        handle.write(f"# written by char/characterise.py from {source}\n")
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(columns)
         for row in rows:
-            writer.writerow(format_row(row, 6))
+            writer.writerow(format_row(row, columns, 6))
+
+
+def read_csv(path, columns):
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    lines = [line for line in path.read_text().splitlines()
+             if not line.startswith("#")]
+    table = list(csv.reader(lines))
+    if not table or table[0] != columns:
+        raise BenchError(f"{path}: columns are not {', '.join(columns)}")
+    rows = []
+    for fields in table[1:]:
+        if len(fields) != len(columns):
+            raise BenchError(f"{path}: unparsed line {','.join(fields)!r}")
+        row = {"device": fields[0]}
+        for column, text in zip(columns[1:], fields[1:]):
+            row[column] = command.number(text, path)
+        rows.append(row)
+    expected = [(model, length) for _, model, length in DEVICES]
+    if [(row["device"], row["l_um"]) for row in rows] != expected:
+        raise BenchError(f"{path}: devices differ from the device list")
+    return rows
+
+
+# ============================================================================
+# Gathering the quoted corners
+# ============================================================================
+
+def corner_csv(out_dir, corner):
+    return command.sim_table(out_dir, BENCH, corner, CSV_NAME)
+
+
+def gather(out_dir):
+    """Quoted rows from the corner tables that signoff sim left in out_dir."""
+    failed = command.failed_runs(out_dir, BENCH, CSV_NAME)
+    if failed:
+        raise BenchError(f"{BENCH} failed at {', '.join(failed)}, "
+                         f"see command.log of each")
+    tables = {corner: read_csv(corner_csv(out_dir, corner), COLUMNS)
+              for corner in dict.fromkeys(corner for _, corner in QUOTED)}
+    rows = []
+    for index, (_, model, length) in enumerate(DEVICES):
+        row = {"device": model, "l_um": length}
+        for quantity, corner in QUOTED:
+            unit = UNITS[quantity]
+            row[f"{quantity}_{corner}_{unit}"] = \
+                tables[corner][index][f"{quantity}_{unit}"]
+        rows.append(row)
+    return rows
 
 
 # ============================================================================
 # Main
 # ============================================================================
 
-def main():
-    try:
-        spice_run.prepare(RUN_DIR, NGSPICE)
-        CSV_PATH.unlink(missing_ok=True)
-        template = DECK.read_text()
+def simulate():
+    setting = command.corner()
+    where = f"{BENCH} at {setting['corner']}"
+    stdout = command.run(BENCH, corner_deck(setting), setting["dir"])
+    rows = per_um_rows(stdout, setting["vdd"], where)
+    write_csv(rows, COLUMNS, setting["dir"] / CSV_NAME,
+              f"char/devices.sp at {setting['corner']}")
+    command.report(figures(rows))
 
-        outputs = {corner: run_corner(corner, template)
-                   for corner in CORNERS}
-        rows = per_um_table(outputs)
-    except (CharacterisationError, OSError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
 
-    write_csv(rows, CSV_PATH)
-    print(format_table(rows))
-    print(f"wrote {CSV_PATH.relative_to(ROOT)}")
-    return 0
+def gather_main(out_dir):
+    rows = gather(out_dir)
+    path = Path(out_dir) / CSV_NAME
+    corners = ", ".join(dict.fromkeys(corner for _, corner in QUOTED))
+    write_csv(rows, QUOTED_COLUMNS, path,
+              f"signoff/char.toml bench {BENCH} at {corners}")
+    print(format_table(rows, QUOTED_COLUMNS))
+    print(f"wrote {path}", file=sys.stderr)
+
+
+def main(arguments):
+    if not arguments:
+        return command.main(simulate)
+    if arguments[0] == "gather" and len(arguments) == 2:
+        return command.main(lambda: gather_main(arguments[1]))
+    print("usage: characterise.py [gather OUT_DIR]", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -3,13 +3,9 @@ railclamp MOS device characterisation
 * devices.sp  MOS leakage, drive and gate capacitance bench
 * ----------------------------------------------------------------------------
 
-* Corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.temp 27
-
 .param width=10u
 .csparam width={width}
+.csparam supply={vdd}
 
 * ============================================================================
 * Supplies
@@ -75,13 +71,13 @@ xhvp060    d_hvp060  g_hvp060  sp  sp  sg13_hv_pmos  w={width}  l=0.60u  ng=2
 set num_threads=1
 set numdgt=7
 set tags = ( lvn013 lvn030 lvn050 hvn045 hvn060 lvp013 lvp030 hvp040 hvp060 )
-print width
+print width supply
 
-* Off-current, |vds| = 1.32 V
-alter vdn dc=1.32
+* Off-current, |vds| = VDD
+alter vdn dc=$&supply
 alter vgn dc=0
-alter vsp dc=1.32
-alter vgp dc=1.32
+alter vsp dc=$&supply
+alter vgp dc=$&supply
 alter vdp dc=0
 op
 foreach tag $tags
@@ -89,16 +85,16 @@ foreach tag $tags
   print ioff_$tag
 end
 
-* On-current, |vgs| = |vds| = 1.08 V
-alter vdn dc=1.08
-alter vgn dc=1.08
-alter vsp dc=1.08
+* On-current, |vgs| = |vds| = VDD
+alter vdn dc=$&supply
+alter vgn dc=$&supply
+alter vsp dc=$&supply
 alter vgp dc=0
 alter vdp dc=0
 op
 foreach tag $tags
-  let ion1v08_$tag = i(vd_$tag)
-  print ion1v08_$tag
+  let ion_$tag = i(vd_$tag)
+  print ion_$tag
 end
 
 * On-current, |vgs| = |vds| = 2.2 V
@@ -111,12 +107,12 @@ foreach tag $tags
   print ion2v2_$tag
 end
 
-* Gate capacitance, |vgs| = 1.2 V, vds = 0
+* Gate capacitance, |vgs| = VDD, vds = 0
 alter vdn dc=0
-alter vgn dc=1.2
-alter vsp dc=1.2
+alter vgn dc=$&supply
+alter vsp dc=$&supply
 alter vgp dc=0
-alter vdp dc=1.2
+alter vdp dc=$&supply
 ac lin 1 1meg 1meg
 foreach tag $tags
   let cgg_$tag = imag(i(vg_$tag)) / (2 * pi * real(frequency))

@@ -3,21 +3,9 @@ railclamp set trip lag against supply, detb forced
 * set_trip.sp  set trip point against supply
 * ----------------------------------------------------------------------------
 
-* This file holds two decks, each closed by .end. set_trip.py splits them and
-* fills in the fields between at signs for each corner.
-
-* Corner
-.lib @MODELS@/cornerMOSlv.lib @MOS@
-.lib @MODELS@/cornerMOShv.lib @MOS@
-.lib @MODELS@/cornerRES.lib   @RES@
-.lib @MODELS@/cornerCAP.lib   @CAP@
-.temp @TEMP@
-.option method=gear maxord=1 reltol=1e-4 vntol=1e-5 chgtol=1e-15
-
-.include @NETLIST@/detector.spice
-.include @NETLIST@/restorer.spice
-.include @NETLIST@/driver.spice
-.include @NETLIST@/mode_switch.spice
+* This file holds two decks, each closed by .end. set_trip.py splits them,
+* fills in the supplies and puts the corner and the cells from signoff ahead
+* of each body.
 
 * ============================================================================
 * Latch and driver, fast mode
@@ -116,22 +104,6 @@ end
 .end
 
 railclamp detector lag on a 1 us power-up ramp, fast mode
-
-* Corner
-.lib @MODELS@/cornerMOSlv.lib @MOS@
-.lib @MODELS@/cornerMOShv.lib @MOS@
-.lib @MODELS@/cornerRES.lib   @RES@
-.lib @MODELS@/cornerCAP.lib   @CAP@
-.temp @TEMP@
-.option method=gear maxord=1 reltol=1e-4 vntol=1e-5 chgtol=1e-15
-
-.include @NETLIST@/detector.spice
-.include @NETLIST@/restorer.spice
-.include @NETLIST@/driver.spice
-.include @NETLIST@/mode_switch.spice
-.include @NETLIST@/clamp_unit.spice
-.include @NETLIST@/clamp_array.spice
-.include @NETLIST@/railclamp.spice
 
 * ============================================================================
 * Clamp on the ramp_fast stress

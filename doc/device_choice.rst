@@ -8,10 +8,29 @@ railclamp device choice: oxide and length
 The clamp array is built from thick-oxide ``sg13_hv_nmos`` at the minimum
 length of 0.45 um. The thin-oxide device drives five times the current per um,
 but at ff_hot it leaks 170 to 1000 times more, and no length of it brings the
-array under its share of the 5 uA standby budget. The figures below come from
-``make char`` (``char/characterise.py``, one ngspice run per corner on the
-transistors, W = 10 um in two fingers of 5 um), read from
-``build/char/devices.csv``.
+array under its share of the 5 uA standby budget.
+
+The figures below come from ``make char``, which runs the bench ``devices`` of
+``signoff/char.toml`` (``char/characterise.py`` with ``char/devices.sp``) at
+every corner of the sign-off configuration, and gathers tt, ss_hot and ff_hot
+into ``build/char/devices.csv``. The bench simulates bare transistors of the
+kit, W = 10 um in two fingers of 5 um, so no block layout enters these
+figures. Every corner prints each quantity of the next table per um
+(``ioff_hvn045_na_per_um`` and so on), with VDD at the supply of that corner.
+No figure changed against the earlier version of this table.
+
+The next table gives the bias of each quantity and the corner it is quoted
+at. The PMOS devices take the same magnitudes, with source and bulk at the
+supply.
+
+=========  ==================  ===============
+Quantity   NMOS bias           Quoted at
+=========  ==================  ===============
+Ioff       VGS = 0, VDS = VDD  ff_hot, 1.32 V
+Ion        VGS = VDS = VDD     ss_hot, 1.08 V
+Ion 2.2 V  VGS = VDS = 2.2 V   ss_hot
+Cgg        VGS = VDD, VDS = 0  tt, 1.2 V
+=========  ==================  ===============
 
 The next table gives the figures per um of width.
 

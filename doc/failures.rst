@@ -46,8 +46,9 @@ ontime and pulse_powered stopped with "timestep too small" at the release of
 the latch or at the pulse edge, at one or two corners out of five, and which
 ones changed with every option and every circuit change. The rail capacitor
 units carry the kit's 55 mohm series resistor, which makes VDD very stiff. The
-second-order gear method was the common factor. The sign-off options are now
-``method=gear maxord=1 reltol=1e-4 vntol=1e-5 chgtol=1e-15``, which ran every
+second-order gear method was the common factor. The sign-off options became
+``method=gear maxord=1 reltol=1e-4 vntol=1e-5 chgtol=1e-15`` (entry 10 later
+returned to second-order gear), which ran every
 bench at every corner without a stop and moved no figure by more than 0.4 %.
 The other sets tried (``trtol``, ``chgtol``, ``vntol`` and ``abstol`` alone or
 together, ``method=trap``) each failed somewhere. ``rshunt=1e12`` also ran
@@ -182,3 +183,15 @@ NMOS, fast PMOS, 125 C), against the 100 mV of the start-up rows. Below about
 only by the NMOS pull-downs. The restorer's gate pull-down went from 20 to
 40 um, which gives 96 mV, and sf_hot is now a corner of the sign-off
 configuration.
+
+17 Leakage model fitted through -40 C
+=====================================
+
+The first fit of the leakage model took each block's subthreshold term
+through its currents at -40, 27 and 125 C by least squares. At tt it gave
+27.1 nA against the 12.1 nA of the whole clamp at 27 C. Below room
+temperature the blocks' currents level off well above the subthreshold law
+(the driver draws 2.1 nA at -40 C, where the law gives under 1 nA), and the
+fit bent to reach that floor. Each term is now fitted through 27 and 125 C,
+where the leakage rows are, and the -40 C points stay on the datasheet plot
+as the model's known shortfall. At tt the model reads 12.0 nA.

@@ -6,52 +6,85 @@ railclamp set trip point against VDD
 ========
 
 The keeper latch must not be set by the lag of ``detb`` behind VDD on a
-power-up ramp. ``make set-trip`` (``char/set_trip.py``) measures, at each VDD
-from 0.10 to 1.32 V in steps of 20 mV, the smallest lag ``VDD - detb`` that
+power-up ramp. ``make set-trip`` runs the bench ``set_trip`` of
+``signoff/char.toml`` (``char/set_trip.py`` with the decks of
+``char/set_trip.sp``) at ff_hot and ff_hot_rcmax. At each VDD from 0.10 to
+1.32 V in steps of 20 mV it measures the smallest lag ``VDD - detb`` that
 sets the latch. The test circuit holds the detector, restorer, driver and
 mode_switch in fast mode with 15 pF on the gate, ``detb`` is forced by a
-source, the reset-window latch output ``rst`` is held low, and each point is a 30 us
-transient from the reset state, bisected to 0.5 mV. The lag that the clamp
-really sees is read from the ramp_fast stress (1 us ramp to 1.32 V through
-1 ohm) on the whole clamp. The budget is a ramp lag below 40 % of the trip lag
-at every VDD.
+source, the reset-window latch output ``rst`` is held low, and each point is a
+30 us transient from the reset state, bisected to 0.5 mV. The lag that the
+clamp really sees is read from the ramp_fast stress (1 us ramp to 1.32 V
+through 1 ohm) on the whole clamp. The budget is a ramp lag below 40 % of the
+trip lag at every VDD.
+
+signoff supplies the corner models, the temperature and the simulator options
+of the sign-off configuration. The five leaf blocks are simulated from their
+extracted layouts (``build/merged``, Magic's extraction with the fingers of
+each transistor joined). The upper levels ``railclamp`` and ``clamp_array``,
+with their wire-load estimates, are included from ``netlist/``. Each corner
+leaves its own table in ``build/set_trip/spec/set_trip/CORNER/set_trip.csv``,
+and the gather step joins the two in ``build/set_trip/set_trip.csv`` and draws
+``doc/plots/set_trip.png``.
 
 2 Results
 =========
 
-The next table gives the trip lag, the ramp lag and their ratio at ff_hot and
-ff_hot_rcmax, from the transistors (schematic netlists), in the run of
-``make set-trip`` of this revision. Figure ``doc/plots/set_trip.png`` shows the
-whole sweep.
+The next table gives the figures that the bench prints at each corner, over
+the 62 points of the sweep. The last one is printed only where some point is
+over budget.
+
+=========================  ====  ============  ==============
+Figure                     Unit  ff_hot        ff_hot_rcmax
+=========================  ====  ============  ==============
+``ratio_max_pct``          %     39.3          69.6
+``ratio_max_vdd_v``        V     0.10          0.10
+``trip_lag_min_mv``        mV    62.1          61.7
+``ramp_lag_max_mv``        mV    25.4          50.8
+``over_budget_points``           0             4
+``over_budget_top_vdd_v``  V                   0.16
+=========================  ====  ============  ==============
+
+The next table gives the trip lag, the ramp lag and their ratio at selected
+supplies, from the run of ``make set-trip`` of this revision. Figure
+``doc/plots/set_trip.png`` shows the whole sweep.
 
 =======  ===============  ===============  =========  ===============  ===============  =========
 VDD      ff_hot trip      ff_hot ramp      ratio      rcmax trip       rcmax ramp       ratio
 V        mV               mV               %          mV               mV               %
 =======  ===============  ===============  =========  ===============  ===============  =========
-0.10     64.5             24.3             37.7       64.5             42.6             66.1
-0.20     137.5            24.9             18.1       137.1            48.9             35.7
-0.30     201.3            25.4             12.6       198.0            50.5             25.5
-0.40     244.5            25.2             10.3       239.5            50.6             21.1
-0.60     296.2            25.3             8.5        292.4            50.7             17.3
-0.80     329.3            25.3             7.7        326.2            50.7             15.6
-1.00     352.0            25.3             7.2        349.1            50.8             14.5
-1.20     368.0            25.4             6.9        365.3            50.8             13.9
-1.32     375.1            25.4             6.8        372.9            50.9             13.7
+0.10     62.1             24.4             39.3       61.7             43.0             69.6
+0.20     135.2            25.0             18.5       135.2            49.1             36.3
+0.30     199.5            25.3             12.7       196.3            50.4             25.7
+0.40     243.0            25.2             10.4       237.9            50.6             21.3
+0.60     295.0            25.2             8.5        290.9            50.6             17.4
+0.80     328.1            25.2             7.7        325.0            50.6             15.6
+1.00     350.6            25.3             7.2        348.1            50.7             14.6
+1.20     366.8            25.3             6.9        364.5            50.7             13.9
+1.32     374.1            25.4             6.8        371.9            50.8             13.7
 =======  ===============  ===============  =========  ===============  ===============  =========
 
-The budget holds at every point of ff_hot. At ff_hot_rcmax it is exceeded from
-0.10 to 0.16 V, where the slow RC doubles the ramp lag and the trip lag falls
-towards 0.6 of VDD, because the latch has little gain at three thermal
-voltages of supply. The whole clamp does not fire on the same ramp (on_peak at
-most 23 mV, ramp_fast 0.088 mA including its 20 mismatch samples, on the
-extracted blocks), so the miss is a lack of margin below 0.17 V, kept open in
-signoff/pending.
+The budget holds at every point of ff_hot, though only by 0.7 points at
+0.10 V. At ff_hot_rcmax it is exceeded from 0.10 to 0.16 V, where the slow RC
+doubles the ramp lag and the trip lag falls towards 0.6 of VDD, because the
+latch has little gain at three thermal voltages of supply. The whole clamp
+does not fire on the same ramp (on_peak at most 23 mV, ramp_fast 0.088 mA
+including its 20 mismatch samples, on the extracted blocks), so the miss is a
+lack of margin below 0.17 V, kept open in signoff/pending.
+
+The earlier version of this table was simulated from the schematic netlists.
+On the extracted blocks the trip lag at 0.10 V fell from 64.5 to 62.1 mV at
+ff_hot and to 61.7 mV at ff_hot_rcmax, about 4 %, so the ratio there rose from
+37.7 to 39.3 % and from 66.1 to 69.6 %. The same bench run with
+``--schematic`` gives 64.5 mV again, so the change comes from the layouts.
+From 0.20 V up, no lag moved by more than 1.7 %, and the points over budget
+are the same four.
 
 3 Attempts
 ==========
 
 The next table records the attempts at the lowest supplies, each from a sweep
-at ff_hot_rcmax.
+of the schematic netlists at ff_hot_rcmax.
 
 =======  =====================================  ==========================================
 Attempt  Change                                 Result at ff_hot_rcmax
@@ -60,6 +93,9 @@ Attempt  Change                                 Result at ff_hot_rcmax
          to 0.3/0.5 um (kept)                   trip lag at 1.32 V from 275 to 370 mV
 2        keeper NMOS on ``on`` to 1/0.3 um      0.16 V cleared, still 58 % at 0.10 V and
          (not kept)                             42 % at 0.14 V, trip lag at 1.32 V 564 mV
+3        keeper NMOS on ``on`` to 3/0.3 um      latch cannot be set below 0.38 V even with
+         (not kept)                             ``detb`` at VSS, 13 % at 0.38 V, trip lag
+                                                at 1.32 V 807 mV
 =======  =====================================  ==========================================
 
 Attempt 2 raised the trip lag at 1.32 V by half, which slows the setting of
@@ -67,3 +103,10 @@ the latch on a powered discharge, and gained only 12 points of ratio at
 0.10 V. In subthreshold the trip lag moves only by
 one thermal slope for each factor of e between the keeper and the set PMOS, so
 the lowest point needs about three times the keeper strength of attempt 2.
+Attempt 3 gave that strength. It meets the budget wherever the latch can be
+set at all, but below 0.38 V only the boost can turn the array on, and at
+1.32 V ``detb`` must lag by 0.81 V, more than twice the built clamp's, before
+a discharge on a powered rail sets the keeper. It was run with ``make
+set-trip``'s bench at ff_hot_rcmax on the schematic netlists, in a copy of the
+project with only the keeper NMOS changed, and was not kept. The built clamp
+stays at 69.6 % at 0.10 V, and the budget stays open.

@@ -67,15 +67,22 @@ def layer_properties():
 
 
 def add_title(layout, top):
-    """Writes 'NAME  W x H um' above the block and returns the picture's box in um."""
+    """Writes 'NAME  W x H um' above the block and the run that drew and
+    checked it below, and returns the picture's box in um."""
     box = top.dbbox()
     margin = 0.02 * box.width()
     size = TITLE_SHARE * box.width()
     title = db.DText(f"{top.name}  {box.width():.1f} x {box.height():.1f} um",
                      db.DTrans(box.left + margin, box.top + 0.6 * size))
     title.size = size
-    top.shapes(layout.layer(*TITLE_LAYER)).insert(title)
-    return db.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + 2 * size)
+    note = db.DText(f"layout/{top.name}.tcl; DRC, LVS: signoff run signoff/{top.name}.toml",
+                    db.DTrans(box.left + margin, box.bottom - 1.1 * size))
+    note.size = 0.4 * size
+    shapes = top.shapes(layout.layer(*TITLE_LAYER))
+    shapes.insert(title)
+    shapes.insert(note)
+    return db.DBox(box.left - margin, box.bottom - 1.6 * size, box.right + margin,
+                   box.top + 2 * size)
 
 
 def enlarge_labels(layout, top):

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# test_model.py  equations and parameter checks of the model
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import railclamp_model as model                          # noqa: E402
+
+# ============================================================================
+# Fixtures
+# ============================================================================
+
+VOLTS = np.round(np.arange(0.0, 5.001, 0.05), 3)
+
+
+def bilinear_unit(gain):
+    """Iu = gain Vd Vg, which bilinear interpolation reproduces exactly."""
+    drain, gate = np.meshgrid(VOLTS, VOLTS)
+    return {"drain_v": VOLTS.tolist(), "gate_v": VOLTS.tolist(),
+            "current_a": (gain * drain * gate).tolist()}
+
+
+def conductance_unit(siemens):
+    """Iu = G Vd, whatever the gate."""
+    drain, _ = np.meshgrid(VOLTS, VOLTS)
+    return {"drain_v": VOLTS.tolist(), "gate_v": VOLTS.tolist(),
+            "current_a": (siemens * drain).tolist()}
+
+
+def params(unit=None, cap=10e-12, delay=0.0, volts=(0.0, 5.0), end=5e-9):
+    levels = [0.02 * step for step in range(1, 171)]
+    block = {"count": 1, "i_ref_a": 1e-9, "theta": 20.0}
+    timer = {"tau_s": 1e-6, "trip_ratio": 0.6}
+    return {
+        "corner": "tt",
+        "units": 16,
+        "bus": {"r_vdd_ohm": 0.1, "r_vss_ohm": 0.1},
+        "unit": unit or conductance_unit(0.0),
+        "leakage": {"std": {"driver": dict(block)}, "fast": {"driver": dict(block)}},
+        "timer": {"std": dict(timer), "fast": dict(timer)},
+        "rail": {"levels_v": levels, "std": [cap] * len(levels), "fast": [cap] * len(levels)},
+        "gate_delay": {"levels_v": levels, "std": [delay] * len(levels),
+                       "fast": [delay] * len(levels)},
+        "pulse": {"times_s": [0.0, end], "volts": list(volts), "r_source_ohm": 50.0,
+                  "end_s": end},
+    }
+
+
+# ============================================================================
+# Leakage
+# ============================================================================
+
+def test_subthreshold_known_value():
+    # (398.15/300.15)^2 exp(20 (1 - 300.15/398.15)) = 241.7
+    assert model.subthreshold(125.0, 1e-9, 20.0) == pytest.approx(2.417e-7, rel=1e-3)
+    assert model.subthreshold(27.0, 1e-9, 20.0) == pytest.approx(1e-9, rel=1e-9)
+    assert model.subthreshold(-40.0, 1e-9, 20.0) < 1e-10
+
+
+def test_subthreshold_fit_recovers_its_terms():
+    temps = [27.0, 125.0]
+    currents = [model.subthreshold(t, 3e-9, 15.0) for t in temps]
+    i_ref, theta = model.fit_subthreshold(temps, currents)
+    assert i_ref == pytest.approx(3e-9, rel=1e-6)
+    assert theta == pytest.approx(15.0, rel=1e-6)
+
+
+def test_subthreshold_fit_rejects_a_current_of_zero():
+    with pytest.raises(model.ModelError):
+        model.fit_subthreshold([27.0, 125.0], [1e-9, 0.0])
+
+
+def test_leakage_sums_each_block_times_its_count():
+    blocks = {"clamp_unit": {"count": 16, "i_ref_a": 1e-11, "theta": 20.0},
+              "driver": {"count": 1, "i_ref_a": 8e-9, "theta": 25.0}}
+    assert model.leakage(27.0, blocks) == pytest.approx(16 * 1e-11 + 8e-9, rel=1e-9)
+
+
+# ============================================================================
+# Clamp voltage against current
+# ============================================================================
+
+def test_unit_interpolates_between_grid_points():
+    unit = model.Unit(**bilinear_unit(0.01))
+    assert unit(1.234, 2.345) == pytest.approx(0.01 * 1.234 * 2.345, rel=1e-9)
+    assert unit(-0.5, 1.0) == pytest.approx(0.0)
+
+
+def test_array_current_with_drain_resistance():
+    # I = N k (V - I R) G  gives  I = N k V G / (1 + N k R G)
+    unit = model.Unit(**bilinear_unit(0.01))
+    expected = 16 * 0.01 * 2.0 * 1.5 / (1 + 16 * 0.01 * 0.2 * 1.5)
+    found = model.array_current(2.0, 1.5, unit, 16, 0.2, 0.0)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_array_current_with_source_resistance():
+    # I = N G (V - I (Rd + Rs)) for a unit that ignores its gate
+    unit = model.Unit(**conductance_unit(0.05))
+    expected = 16 * 0.05 * 2.0 / (1 + 16 * 0.05 * 0.3)
+    assert model.array_current(2.0, 2.0, unit, 16, 0.1, 0.2) == pytest.approx(expected, rel=1e-6)
+
+
+def test_clamp_voltage_inverts_the_array():
+    # gate at VDD and no bus: I = N k V^2
+    unit = model.Unit(**bilinear_unit(0.01))
+    assert model.clamp_voltage(1.0, unit, 16, 0.0, 0.0) == pytest.approx(
+        math.sqrt(1.0 / 0.16), rel=1e-6)
+
+
+# ============================================================================
+# On-time
+# ============================================================================
+
+def test_ontime_is_tau_times_log_of_trip_ratio():
+    assert model.ontime(1e-6, 0.6) == pytest.approx(1e-6 * math.log(2.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.5, -0.2])
+def test_ontime_rejects_a_trip_ratio_outside_the_supply(ratio):
+    with pytest.raises(model.ModelError):
+        model.ontime(1e-6, ratio)
+
+
+# ============================================================================
+# Ramp readings
+# ============================================================================
+
+def test_gate_delay_of_a_shifted_ramp():
+    time = np.linspace(0, 5e-9, 5001)
+    vdd = np.minimum(time * 1e9, 3.5)
+    gate = np.clip((time - 0.2e-9) * 1e9, 0, 3.5)
+    delays = model.gate_delay(time, vdd, gate, [0.5, 1.0, 2.0])
+    assert delays == pytest.approx([0.2e-9] * 3, rel=1e-3)
+
+
+def test_rail_capacitance_of_a_plain_capacitor():
+    time = np.linspace(0, 3e-9, 3001)
+    vdd = time * 1e9
+    supply = np.full_like(time, 50e-12 * 1e9)
+    found = model.rail_capacitance(time, vdd, supply, np.zeros_like(time), [0.5, 1.0, 2.0])
+    assert found == pytest.approx([50e-12] * 3, rel=1e-3)
+
+
+# ============================================================================
+# Pulse
+# ============================================================================
+
+def test_pulse_on_a_bare_capacitor_lags_the_ramp_by_rc():
+    # V = a (t - tau (1 - exp(-t / tau))), tau = 50 ohm x 10 pF
+    setting = params(cap=10e-12, volts=(0.0, 5.0), end=5e-9)
+    time, vdd, _ = model.pulse_peak(setting, "std")
+    tau = 50 * 10e-12
+    expected = 1e9 * (time[-1] - tau * (1 - math.exp(-time[-1] / tau)))
+    assert vdd[-1] == pytest.approx(expected, abs=0.01)
+
+
+def test_pulse_into_a_conducting_array_divides():
+    # the array is 16 x 0.05 S behind a 0.2 ohm bus
+    setting = params(unit=conductance_unit(0.05), cap=1e-12, volts=(5.0, 5.0), end=2e-9)
+    _, vdd, _ = model.pulse_peak(setting, "std")
+    array_ohm = 1 / (16 * 0.05) + 0.2
+    assert vdd[-1] == pytest.approx(5.0 * array_ohm / (array_ohm + 50), rel=2e-3)
+
+
+def test_gate_follows_vdd_after_its_delay():
+    setting = params(cap=10e-12, delay=0.3e-9, volts=(0.0, 5.0), end=4e-9)
+    time, vdd, gate = model.pulse_peak(setting, "std")
+    index = np.searchsorted(time, 3e-9)
+    earlier = np.searchsorted(time, 2.7e-9)
+    assert gate[index] == pytest.approx(vdd[earlier], abs=0.03)
+    assert np.all(gate <= vdd + 1e-12)
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def test_valid_params_pass():
+    assert model.check_params(params()) is not None
+
+
+@pytest.mark.parametrize("path", [("bus",), ("timer", "std"), ("pulse", "end_s"),
+                                  ("unit", "current_a"), ("rail", "fast")])
+def test_missing_param_fails(path):
+    broken = copy.deepcopy(params())
+    holder = broken
+    for key in path[:-1]:
+        holder = holder[key]
+    del holder[path[-1]]
+    with pytest.raises(model.ModelError, match="missing"):
+        model.check_params(broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["timer"]["fast"].update(tau_s="1u"),
+    lambda p: p["timer"]["std"].update(trip_ratio=1.4),
+    lambda p: p["bus"].update(r_vdd_ohm=float("nan")),
+    lambda p: p["unit"]["current_a"].pop(),
+    lambda p: p["unit"]["drain_v"].reverse(),
+    lambda p: p.update(units=0),
+    lambda p: p["rail"]["std"].__setitem__(3, -1e-12),
+    lambda p: p["gate_delay"]["fast"].pop(),
+    lambda p: p["leakage"]["std"]["driver"].update(theta="x"),
+    lambda p: p["pulse"].update(volts=[0.0]),
+])
+def test_garbled_param_fails(change):
+    broken = copy.deepcopy(params())
+    change(broken)
+    with pytest.raises(model.ModelError):
+        model.check_params(broken)
+
+
+def test_load_params_rejects_text_that_is_not_json(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("units = 16\n")
+    with pytest.raises(model.ModelError):
+        model.load_params(path)
+
+
+def test_load_params_reads_a_written_file(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params()))
+    assert model.load_params(path)["units"] == 16

@@ -10,7 +10,11 @@ edge time constants, during which the keeper is held reset and the timer is
 cleared, and a slow-path lockout holds the standard-mode detector off until
 its node has returned near VSS. A discharge that arrives after the window sets
 the keeper again and gets a whole on-time. All five blocks are drawn, and
-every row below is simulated on their extracted layouts.
+every row below is simulated on their extracted layouts. A Python model
+(model/railclamp_model.py), fitted at each corner from block simulations,
+gives the leakage against temperature, the clamp voltage against current, the
+on-times and the peak VDD under the 1 A pulse, and doc/datasheet.rst is the
+datasheet.
 
 ## Block diagram
 
@@ -54,58 +58,65 @@ The table gives every row of signoff/railclamp.toml with its limit, the worst
 figure over the corners it names, and the corner where that falls. The figures
 are from the whole sign-off run `signoff run signoff/railclamp.toml` of this
 revision (the last step of `make test`), read from
-build/signoff/railclamp/spec/values.csv. Every block is simulated from its
-extracted layout (capacitance only, fingers joined by scripts/merge_fingers.py);
-the array bus and the wiring between blocks stay estimated in
-netlist/clamp_array.spice and netlist/railclamp.spice. Rows from
-`refires_ontime_fast` down are the project's own, and rows with rsrc sweep the
-source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
+build/signoff/railclamp/spec/values.csv, and rounded to three digits as in
+doc/generated/rows.rst. Every block is simulated from its extracted layout
+(capacitance only, fingers joined by scripts/merge_fingers.py); the array bus
+and the wiring between blocks stay estimated in netlist/clamp_array.spice and
+netlist/railclamp.spice. Source `model` marks the figures of the Python model,
+from the bench `model`, which fits the model to block simulations at each
+corner and runs the whole clamp under the pulse of pulse_1a beside it. Rows
+from `refires_ontime_fast` down are the project's own, and rows with rsrc sweep
+the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
 (doc/crossings.rst).
 
-| Row                           | Limit    | Unit | Worst     | Corner                       | Netlist   | Status           |
-|-------------------------------|----------|------|-----------|------------------------------|-----------|------------------|
-| idd_typ_std                   | <= 200   | nA   | 12.05     | tt                           | extracted | met              |
-| idd_typ_fast                  | <= 200   | nA   | 11.5      | tt                           | extracted | met              |
-| idd_hot_std                   | <= 5000  | nA   | 2394      | ff_hot_rcmax                 | extracted | met              |
-| idd_hot_fast                  | <= 5000  | nA   | 2386      | ff_hot_rcmax                 | extracted | met              |
-| idd_hot_std_stretch           | <= 1000  | nA   | 2394      | ff_hot_rcmax                 | extracted | missed (stretch) |
-| idd_hot_fast_stretch          | <= 1000  | nA   | 2386      | ff_hot_rcmax                 | extracted | missed (stretch) |
-| peak_1a_std                   | <= 2.8   | V    | 2.156     | ss_hot                       | extracted | met              |
-| peak_1a_fast                  | <= 2.8   | V    | 2.157     | ss_hot                       | extracted | met              |
-| peak_vf_std                   | <= 3.3   | V    | 3.727     | ss_hot                       | extracted | missed (stretch) |
-| peak_vf_fast                  | <= 3.3   | V    | 3.733     | ss_hot                       | extracted | missed (stretch) |
-| ontime_fast                   | 0.3 to 3 | us   | 0.5519    | ff_hot                       | extracted | met              |
-| ontime_std                    | 1 to 10  | us   | 1.722     | ff_hot                       | extracted | met              |
-| ramp_fast                     | <= 1     | mA   | 0.08844   | ss_cold                      | extracted | met              |
-| ramp_fast_mismatch            | <= 1     | mA   | 0.08372   | ff_hot_rcmax sample 5        | extracted | met              |
-| function_tt                   | <= 2.8   | V    | 2.418     | tt                           | extracted | met              |
-| release_tt                    | <= 0.2   | uA   | 0.01205   | tt                           | extracted | met              |
-| function                      | <= 2.8   | V    | 2.491     | sf_hot                       | extracted | met              |
-| release                       | <= 5     | uA   | 2.394     | ff_hot_rcmax                 | extracted | met              |
-| startup_std                   | <= 100   | mV   | 96.12     | sf_hot                       | extracted | met              |
-| startup_fast                  | <= 100   | mV   | 96.23     | sf_hot                       | extracted | met              |
-| model_peak_1a                 | <= 10    | %    | not built |                              |           | pending          |
-| refires_ontime_fast           | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_ontime_std            | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_powered               | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_release_std           | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_release_fast          | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_release_std_mismatch  | <= 0     |      | 0         | every run                    | extracted | met              |
-| refires_release_fast_mismatch | <= 0     |      | 0         | every run                    | extracted | met              |
-| detb_settled_std              | <= 10    | mV   | 0.268     | ff_hot_rcmax rsrc=0.2        | extracted | met              |
-| detb_settled_fast             | <= 10    | mV   | 0.268     | ff_hot_rcmax rsrc=0.2        | extracted | met              |
-| second_pulse_std              | <= 2.8   | V    | 2.49      | sf_hot                       | extracted | met              |
-| second_pulse_fast             | <= 2.8   | V    | 2.497     | sf_hot                       | extracted | met              |
-| on_peak                       | <= 100   | mV   | 22.71     | ss_cold                      | extracted | met              |
-| glitch_step_fast              | <= 1     | mA   | 0.01305   | ff_hot_rcmax                 | extracted | met              |
-| glitch_step_std               | <= 1     | mA   | 0.01317   | ff_hot_rcmax                 | extracted | met              |
-| glitch_brown_fast             | <= 1     | mA   | 0.07058   | ff_hot_rcmax                 | extracted | met              |
-| glitch_brown_std              | <= 1     | mA   | 0.005946  | ff_hot_rcmax                 | extracted | met              |
-| glitch_mode_up                | <= 1     | mA   | 0.02138   | ff_hot_rcmax                 | extracted | met              |
-| glitch_mode_down              | <= 1     | mA   | 0.1007    | ff_hot                       | extracted | met              |
-| glitch_mode_release           | <= 1     | mA   | 4.387e-05 | ss_cold                      | extracted | met              |
+| Row                           | Limit    | Unit | Worst    | Corner                | Source    | Status        |
+|-------------------------------|----------|------|----------|-----------------------|-----------|---------------|
+| idd_typ_std                   | <= 200   | nA   | 12.1     | tt                    | extracted | met           |
+| idd_typ_fast                  | <= 200   | nA   | 11.5     | tt                    | extracted | met           |
+| idd_hot_std                   | <= 5000  | nA   | 2390     | ff_hot_rcmax          | extracted | met           |
+| idd_hot_fast                  | <= 5000  | nA   | 2390     | ff_hot_rcmax          | extracted | met           |
+| idd_hot_std_stretch           | <= 1000  | nA   | 2390     | ff_hot_rcmax          | extracted | stretch unmet |
+| idd_hot_fast_stretch          | <= 1000  | nA   | 2390     | ff_hot_rcmax          | extracted | stretch unmet |
+| peak_1a_std                   | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
+| peak_1a_fast                  | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
+| peak_vf_std                   | <= 3.3   | V    | 3.73     | ss_hot                | extracted | stretch unmet |
+| peak_vf_fast                  | <= 3.3   | V    | 3.73     | ss_hot                | extracted | stretch unmet |
+| ontime_fast                   | 0.3 to 3 | us   | 0.552    | ff_hot                | extracted | met           |
+| ontime_std                    | 1 to 10  | us   | 1.72     | ff_hot                | extracted | met           |
+| ramp_fast                     | <= 1     | mA   | 0.0884   | ss_cold               | extracted | met           |
+| ramp_fast_mismatch            | <= 1     | mA   | 0.0837   | ff_hot_rcmax sample 5 | extracted | met           |
+| function_tt                   | <= 2.8   | V    | 2.42     | tt                    | extracted | met           |
+| release_tt                    | <= 0.2   | uA   | 0.0121   | tt                    | extracted | met           |
+| function                      | <= 2.8   | V    | 2.49     | sf_hot                | extracted | met           |
+| release                       | <= 5     | uA   | 2.39     | ff_hot_rcmax          | extracted | met           |
+| startup_std                   | <= 100   | mV   | 96.1     | sf_hot                | extracted | met           |
+| startup_fast                  | <= 100   | mV   | 96.2     | sf_hot                | extracted | met           |
+| model_peak_1a                 | <= 10    | %    | 2.16     | ss_cold               | model     | met           |
+| refires_ontime_fast           | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_ontime_std            | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_powered               | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_std           | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_fast          | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_std_mismatch  | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_fast_mismatch | <= 0     |      | 0        | every run             | extracted | met           |
+| detb_settled_std              | <= 10    | mV   | 0.268    | ff_hot_rcmax rsrc=0.2 | extracted | met           |
+| detb_settled_fast             | <= 10    | mV   | 0.268    | ff_hot_rcmax rsrc=0.2 | extracted | met           |
+| second_pulse_std              | <= 2.8   | V    | 2.49     | sf_hot                | extracted | met           |
+| second_pulse_fast             | <= 2.8   | V    | 2.50     | sf_hot                | extracted | met           |
+| on_peak                       | <= 100   | mV   | 22.7     | ss_cold               | extracted | met           |
+| glitch_step_fast              | <= 1     | mA   | 0.0130   | ff_hot_rcmax          | extracted | met           |
+| glitch_step_std               | <= 1     | mA   | 0.0132   | ff_hot_rcmax          | extracted | met           |
+| glitch_brown_fast             | <= 1     | mA   | 0.0706   | ff_hot_rcmax          | extracted | met           |
+| glitch_brown_std              | <= 1     | mA   | 0.00595  | ff_hot_rcmax          | extracted | met           |
+| glitch_mode_up                | <= 1     | mA   | 0.0214   | ff_hot_rcmax          | extracted | met           |
+| glitch_mode_down              | <= 1     | mA   | 0.101    | ff_hot                | extracted | met           |
+| glitch_mode_release           | <= 1     | mA   | 4.39e-05 | ss_cold               | extracted | met           |
+| model_peak_std                | <= 2.8   | V    | 2.20     | ss_hot                | model     | met           |
+| model_peak_fast               | <= 2.8   | V    | 2.20     | ss_hot                | model     | met           |
+| ramp_std                      | <= 20    | us   | 3.84     | ff_hot_rcmax          | extracted | met           |
+| ramp_fast_min                 | <= 1     | us   | 0.178    | ff_hot_rcmax          | extracted | met           |
 
 Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
 kind analog, with zero DRC errors, an LVS match and one row on the block alone
@@ -128,8 +139,10 @@ any of them.
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
-- `make sim` runs every bench at tt and prints the rows it judges.
-- `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, and prints signoff/pending.
+- `make sim` runs every bench at tt, the model and the ramp search included, and prints the rows it judges.
+- `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
+
+After `make test`, `make datasheet` writes the datasheet's tables (doc/generated/) and plots (doc/plots/) from that run.
 
 The other targets are listed in the next table.
 
@@ -139,8 +152,9 @@ The other targets are listed in the next table.
 | make rules        | LU.b and the wide-metal spacing rules measured on every drawn GDS by layout/rules.py |
 | make layout-plots | doc/plots/layout_BLOCK.png |
 | make crossings    | every bench but pulse_vf at the crossing corners of signoff/crossings.toml (doc/crossings.rst), outside CI |
-| make char         | leakage and drive per um of the kit's MOS devices (doc/device_choice.rst) |
-| make set-trip     | set trip point of the latch against VDD (doc/set_trip.rst) |
+| make datasheet    | doc/generated/*.rst and doc/plots/ds_*.png from the last whole sign-off run, by scripts/datasheet.py |
+| make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
+| make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
 ngspice, Magic, the klayout Python module and the IHP SG13G2 PDK under
@@ -160,7 +174,9 @@ pulse_powered at ss_cold, 46 s with one ngspice thread.
 
 | File                    | Content |
 |-------------------------|---------|
+| doc/datasheet.rst       | the datasheet: function, pins and modes, every row of the run, ramps, on-time and release, model, layout, integration |
 | doc/design_review.rst   | reviewed faults of the plan and the first cut, fixes and status |
+| doc/stretch.rst         | the three attempts at each missed stretch row |
 | doc/failures.rst        | design failures met so far, with cause and fix |
 | doc/crossings.rst       | the whole clamp at the crossings of the ranges |
 | doc/device_choice.rst   | oxide and length of the array, driver and boost |
