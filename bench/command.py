@@ -172,6 +172,8 @@ def values(stdout, names, where):
 def table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and
     wr_vecnames, by the names of its header."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no such table")
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise BenchError(f"{path} holds no data")
@@ -192,15 +194,17 @@ def sim_table(out_dir, bench, run, name):
     return Path(out_dir) / "spec" / bench / run / name
 
 
-def failed_runs(out_dir, bench, name):
-    """Runs of a bench under signoff sim that left no table of that name.
+def check_runs(out_dir, bench, name):
+    """Fail when a run of a bench under signoff sim left no table of that name.
 
     signoff sim exits 0 when a command fails, and it empties the run folders
     first, so a run without its table failed.
     """
     runs = Path(out_dir) / "spec" / bench
-    return sorted(folder.name for folder in runs.glob("*/")
-                  if folder.is_dir() and not (folder / name).is_file())
+    failed = sorted(folder.name for folder in runs.glob("*/")
+                    if folder.is_dir() and not (folder / name).is_file())
+    if failed:
+        raise BenchError(f"{bench} failed at {', '.join(failed)}, see command.log of each")
 
 
 def report(figures):

@@ -14,10 +14,12 @@ supply near 0.1 V during power-up are not taken for a firing.
 """
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import command  # noqa: E402
 
 # ============================================================================
 # Table
@@ -29,29 +31,15 @@ class MeasureError(Exception):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    at least two rows of it, in rising time."""
+    try:
+        columns = command.table(path)
+    except command.BenchError as error:
+        raise MeasureError(str(error)) from None
+    time = next(iter(columns.values()))
+    if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise MeasureError(f"{path}: repeated column name")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: cannot read {field!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is {field}")
-            columns[name].append(value)
-    time = columns[names[0]]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not increase")
     return columns

@@ -190,10 +190,7 @@ def corner_csv(out_dir, corner):
 
 def gather(out_dir):
     """Quoted rows from the corner tables that signoff sim left in out_dir."""
-    failed = command.failed_runs(out_dir, BENCH, CSV_NAME)
-    if failed:
-        raise BenchError(f"{BENCH} failed at {', '.join(failed)}, "
-                         f"see command.log of each")
+    command.check_runs(out_dir, BENCH, CSV_NAME)
     tables = {corner: read_csv(corner_csv(out_dir, corner), COLUMNS)
               for corner in dict.fromkeys(corner for _, corner in QUOTED)}
     rows = []

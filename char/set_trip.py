@@ -365,10 +365,7 @@ def corner_csv(out_dir, corner):
 
 
 def gather(out_dir):
-    failed = command.failed_runs(out_dir, BENCH, CSV_NAME)
-    if failed:
-        raise SetTripError(f"{BENCH} failed at {', '.join(failed)}, "
-                           f"see command.log of each")
+    command.check_runs(out_dir, BENCH, CSV_NAME)
     rows = []
     for corner in QUOTED_CORNERS:
         rows += read_csv(corner_csv(out_dir, corner), corner)

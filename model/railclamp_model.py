@@ -173,11 +173,12 @@ def rail_capacitance(time, vdd, supply_current, array_a, levels, share=0.5):
 # Peak VDD under a pulse
 # ============================================================================
 
-def pulse_peak(params, mode, step=2e-12):
+def pulse_peak(params, mode, step=2e-12, table=None):
     """Integrate C(V) dV/dt = (Vsrc - V) / Rsrc - Iarray(V, G) with backward
     Euler, the gate reaching each level its measured delay after VDD did.
 
-    Returns the time, VDD and gate arrays.
+    The array table depends on the parameters alone, so both modes may share
+    one. Returns the time, VDD and gate arrays.
     """
     pulse = params["pulse"]
     times, volts = np.asarray(pulse["times_s"]), np.asarray(pulse["volts"])
@@ -186,7 +187,8 @@ def pulse_peak(params, mode, step=2e-12):
     delays = np.asarray(params["gate_delay"][mode])
     rail_volts = np.asarray(params["rail"]["levels_v"])
     rail_cap = np.asarray(params["rail"][mode])
-    table = ArrayTable(params)
+    if table is None:
+        table = ArrayTable(params)
 
     count = int(round(pulse["end_s"] / step))
     trace_t = np.empty(count + 1)
@@ -362,11 +364,12 @@ def figures(params, temp_c):
     unit = Unit(**params["unit"])
     bus = params["bus"]
     result, traces = {}, {}
+    table = ArrayTable(params)
     for mode in ("std", "fast"):
         result[f"model_idd_{mode}_na"] = 1e9 * float(leakage(temp_c, params["leakage"][mode]))
         timer = params["timer"][mode]
         result[f"model_ontime_{mode}_us"] = 1e6 * ontime(timer["tau_s"], timer["trip_ratio"])
-        traces[mode] = pulse_peak(params, mode)
+        traces[mode] = pulse_peak(params, mode, table=table)
         result[f"model_vdd_peak_{mode}_v"] = float(traces[mode][1].max())
     result["model_vclamp_1a_v"] = float(clamp_voltage(1.0, unit, params["units"],
                                                       bus["r_vdd_ohm"], bus["r_vss_ohm"]))
