@@ -166,11 +166,11 @@ items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
 The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took
-10 min 27 s on 8 cores, of which the whole-clamp sign-off took 6 min 44 s for
-its rows and 2 min 30 s for its planted faults. With every core busy, the
-longest single simulation was pulse_powered at ss_cold (68 s), the model bench
-took 37 s a corner and the ramp search, 22 runs in sequence, up to 83 s a
-corner (tt), each ngspice run on one thread.
+12 min 0 s on 8 cores, of which the whole-clamp sign-off took 7 min 50 s for
+its rows and 2 min 46 s for its planted faults. With every core busy, the
+longest single simulation was pulse_powered at ss_cold (74 s), the model bench
+took up to 36 s a corner and the ramp search, 22 runs in sequence, up to 93 s
+a corner (tt), each ngspice run on one thread.
 
 ## Documents
 
