@@ -5,9 +5,9 @@
 PYTHON        ?= python3
 CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
-BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release ramp_fast glitch model ramp_std
+BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on clean
 
 all: netlists
 
@@ -30,7 +30,7 @@ netlist/clamp_array.spice: scripts/gen_clamp_array.py
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN      := clamp_unit detector driver restorer mode_switch
-RES_BLOCKS := detector restorer
+RES_BLOCKS := detector restorer driver
 GDS        := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
@@ -61,10 +61,13 @@ doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
 # Simulation at tt
 # ============================================================================
 
-sim: setup netlists
-	@set -e; for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off'; \
-	done
+# Every bench runs, and the target fails if any of them failed or missed a row.
+sim: setup netlists layout
+	@mkdir -p build/sim; status=0; for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench \
+	        > build/sim/$$bench.log 2>&1 || status=1; \
+	    grep -v '^Not a sign-off' build/sim/$$bench.log; \
+	done; exit $$status
 
 # The crossings of the ranges, outside CI; doc/crossings.rst keeps the figures.
 CROSSINGS := sf_cold fs_cold fs_hot ff_hot_lv ss_cold_rcmin
@@ -114,6 +117,12 @@ datasheet: layout-plots
 char: layout
 	signoff sim signoff/char.toml devices -j 1 --out build/char
 	$(PYTHON) char/characterise.py gather build/char
+
+# Leakage and peak VDD of each turn-on path of the array gate, on the
+# extracted blocks; doc/stretch.rst keeps the figures.
+turn-on: netlists layout
+	signoff sim signoff/char.toml turn_on --corner ff_hot_rcmax,ss_hot -j 1 --out build/turn_on
+	$(PYTHON) char/turn_on.py gather build/turn_on
 
 set-trip: netlists layout
 	signoff sim signoff/char.toml set_trip --corner ff_hot,ff_hot_rcmax -j 1 --out build/set_trip

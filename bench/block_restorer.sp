@@ -1,4 +1,4 @@
-* block_restorer: fast-mode on-time and reset window of the restorer alone
+* block_restorer: fast-mode on-time and reset pulse of the restorer alone
 * ----------------------------------------------------------------------------
 * block_restorer.sp  keeper set at 5 us on a powered restorer
 * ----------------------------------------------------------------------------
@@ -25,11 +25,12 @@ vset    setp 0 pulse(0 {vdd} 5u 1n 1n 20n 20u)
 rset    setp setg 1k
 xmset   on_b setg 0 0 sg13_lv_nmos w=1u l=0.13u
 
-xdut    vdd 0 on on_b gate tmr tmrx dets sets restorer
+* detb settled at VDD, so the timer hold stays off
+xdut    vdd 0 on on_b gate tmr tmrx dets sets vdd restorer
 
 .control
 set num_threads=1
-save vdd setp on xdut.rst
+save vdd setp on xdut.rst xdut.gpd
 tran 5n 10u 0 5n
 
 * set pulse midpoint, from the two half-supply crossings at the source
@@ -41,10 +42,12 @@ meas tran t_on_fall  when v(on)=$&half fall=1 from=5u
 let t_set = (t_set_rise + t_set_fall)/2
 let timer_on_us = (t_on_fall - t_set)*1e6
 
-* A window that has not closed by the end of the run counts up to 10 us.
-let rst_high = v(xdut.rst) gt half
-meas tran t_rst_high integ rst_high from=$&t_on_fall to=10u
-let window_us = t_rst_high*1e6
-print timer_on_us window_us
+* reset pulse width, and the delay until the gate pull-down takes hold
+meas tran t_rst_rise when v(xdut.rst)=$&half rise=1 from=5u
+meas tran t_rst_fall when v(xdut.rst)=$&half fall=1 from=5u
+meas tran t_gpd_rise when v(xdut.gpd)=$&half rise=1 from=5u
+let reset_pulse_ns = (t_rst_fall - t_rst_rise)*1e9
+let hold_delay_us  = (t_gpd_rise - t_on_fall)*1e6
+print timer_on_us reset_pulse_ns hold_delay_us
 .endc
 .end

@@ -18,7 +18,7 @@ vdet    sdet 0 pwl(0 0 10u {vdd} 30u {vdd})
 xdet    sdet 0 0 sdet detb_d dets_d 0 detector
 
 vres    sres 0 pwl(0 0 10u {vdd} 30u {vdd})
-xres    sres 0 on_r onb_r gate_r tmr_r tmrx_r 0 0 restorer
+xres    sres 0 on_r onb_r gate_r tmr_r tmrx_r 0 0 sres restorer
 
 vmds    smds 0 pwl(0 0 10u {vdd} 30u {vdd})
 xmds    smds 0 mode_s 0 sets_s 0 tmrx_s mode_switch

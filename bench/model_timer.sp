@@ -13,9 +13,9 @@ von     on   0 pwl(0 0 5u 0 5.01u {1.32 + 0})
 vonb    onb  0 pwl(0 0 1u {1.32 + 0} 5u {1.32 + 0} 5.01u 0)
 
 * fast mode with MODE at VDD, standard mode with MODE open
-xresf   sup 0 on onb gatef tmrf tmrxf 0 0 restorer
+xresf   sup 0 on onb gatef tmrf tmrxf 0 0 sup restorer
 xmodef  sup 0 sup 0 setsf tmrf tmrxf mode_switch
-xress   sup 0 on onb gates tmrs tmrxs 0 0 restorer
+xress   sup 0 on onb gates tmrs tmrxs 0 0 sup restorer
 xmodes  sup 0 modes 0 setss tmrs tmrxs mode_switch
 
 .control

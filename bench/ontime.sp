@@ -20,6 +20,7 @@ xfast   vddf 0 vddf  railclamp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save vdds vddf xstd.gate xfast.gate
 tran 2n 30u 0 20n
 wrdata ontime.txt vdds vddf xstd.gate xfast.gate

@@ -43,6 +43,7 @@ xfast   vddf 0 vddf railclamp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save vdd xdut.gate vsup#branch vtlp#branch vdds xstd.gate vddf xfast.gate
 
 * The second pulse is placed 1 us after the first firing ends, so a first

@@ -22,25 +22,30 @@ xfast     vddfast 0 vddfast railclamp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save vddstd vddfast xstd.gate xfast.gate xstd.dets xfast.dets
 save xstd.xrestorer.rst xfast.xrestorer.rst xstd.xrestorer.lock xfast.xrestorer.lock xstd.detb xfast.detb
-save xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b
+save xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b xstd.xrestorer.gpd xfast.xrestorer.gpd
 tran 2n 30u 0 20n
 
-* reset window and lockout of the last firing
+* gate fall, lockout and gate pull-down of the last firing
+* The lockout and pull-down measures may fail on a clamp that stays on, so no
+* other line uses them, and the fall and lag rows are still read.
 foreach mode std fast
-  meas tran rst_on_{$mode}   when v(x{$mode}.xrestorer.rst)=0.4  rise=last
-  meas tran rst_off_{$mode}  when v(x{$mode}.xrestorer.rst)=0.4  fall=last
+  meas tran trip_{$mode}     when v(x{$mode}.xrestorer.rst)=0.4  rise=last
+  meas tran fall_{$mode}     when v(x{$mode}.gate)=0.3           fall=last
   meas tran lock_off_{$mode} when v(x{$mode}.xrestorer.lock)=0.4 fall=last
-  meas tran dets_{$mode}     find v(x{$mode}.dets) at=lock_off_{$mode}
-  meas tran vdd_end_{$mode}  find v(vdd{$mode}) at=rst_off_{$mode}
-  meas tran detb_end_{$mode} find v(x{$mode}.detb) at=rst_off_{$mode}
-  let window_{$mode}_us     = (rst_off_{$mode} - rst_on_{$mode})*1e6
-  let lockout_{$mode}_us    = (lock_off_{$mode} - rst_on_{$mode})*1e6
-  let dets_clear_{$mode}_mv = dets_{$mode}*1e3
-  let detb_lag_{$mode}_mv   = (vdd_end_{$mode} - detb_end_{$mode})*1e3
-  print window_{$mode}_us lockout_{$mode}_us dets_clear_{$mode}_mv detb_lag_{$mode}_mv
+  meas tran dets_{$mode}     find v(x{$mode}.dets) when v(x{$mode}.xrestorer.lock)=0.4 fall=last
+  meas tran hold_{$mode}     when v(x{$mode}.xrestorer.gpd)=0.6 rise=last
+  meas tran gate_hold_{$mode}_v find v(x{$mode}.gate) when v(x{$mode}.xrestorer.gpd)=0.6 rise=last
+  let lag_{$mode} = v(vdd{$mode}) - v(x{$mode}.detb)
+  let from_t = trip_{$mode}
+  let to_t   = fall_{$mode} + 0.2u
+  meas tran lag_peak_{$mode} max lag_{$mode} from=$&from_t to=$&to_t
+  let gate_fall_{$mode}_us  = (fall_{$mode} - trip_{$mode})*1e6
+  let detb_lag_{$mode}_mv   = lag_peak_{$mode}*1e3
+  print gate_fall_{$mode}_us detb_lag_{$mode}_mv
 end
-wrdata release.txt vddstd vddfast xstd.gate xfast.gate xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b xstd.xrestorer.rst xfast.xrestorer.rst
+wrdata release.txt vddstd vddfast xstd.gate xfast.gate xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b xstd.xrestorer.rst xfast.xrestorer.rst xstd.detb xfast.detb
 .endc
 .end

@@ -17,7 +17,7 @@ vlag       vdd  detb  dc 0
 
 * The source on detb overrides the fast RC of the detector.
 xdetector  vdd 0 on on_b detb dets sets        detector
-xrestorer  vdd 0 on on_b gate_drv tmr tmrx dets sets restorer
+xrestorer  vdd 0 on on_b gate_drv tmr tmrx dets sets detb restorer
 xdriver    vdd 0 on detb gate_drv              driver
 xmode      vdd 0 vdd dets sets tmr tmrx        mode_switch
 

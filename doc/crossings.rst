@@ -72,3 +72,27 @@ entries 15 and 16 record.
 
 The start-up gate at ss_cold_rcmin (95 mV) and sf_hot (96 mV) is the row with
 the least margin at the crossings.
+
+4 Start-up and glitch after the slow release
+============================================
+
+The slow release changed the restorer's gate pull-down, which now follows
+VDD through a NOR at power-up, and the lockout latch. The start-up and glitch
+rows were run again at the two crossings where the start-up gate has the
+least margin, with ``signoff sim signoff/crossings.toml idd ramp_fast glitch
+--corner sf_cold,ss_cold_rcmin --samples 0`` on the extracted blocks of this
+revision. The other benches were not run again at the crossings, so the
+table of section 2 is from the earlier restorer and driver. The next table
+gives the worst figure of each row.
+
+=============  =======  ========  =======  ========  ==========
+Corner         startup  ramp_fast on_peak  glitch    idd
+               mV       mA        mV       mA        nA
+=============  =======  ========  =======  ========  ==========
+sf_cold        71.4     0.0872    37.9     0.0900    1.54
+ss_cold_rcmin  95.1     0.102     34.7     0.0748    0.444
+=============  =======  ========  =======  ========  ==========
+
+Every row is met. The start-up gate at ss_cold_rcmin is unchanged at
+95.1 mV, and the latch output on the 1 us ramp rose from 18.6 to 37.9 mV at
+sf_cold, still well under its 100 mV.

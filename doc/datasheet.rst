@@ -10,9 +10,11 @@ A 30 ns RC detects the edge of a discharge and turns on 6400 um of
 thick-oxide NMOS between the rails, at once through a boost PMOS and then
 through a keeper latch and a tapered driver. A timer started only by the latch
 releases the clamp after a fixed on-time, which is shorter in fast mode than
-in standard mode. The release is a fixed sequence of a Schmitt trigger on the
-timer, a reset window and a slow-path lockout (section 5). A discharge that
-arrives after the window sets the keeper again and gets a whole on-time.
+in standard mode. At the release a short reset pulse flips the keeper and
+clears the timer, and the gate then falls slowly, over several edge time
+constants, so the supply recovers without setting the keeper again
+(section 5). Nothing holds the keeper reset, so a discharge at any moment
+sets it again and gets a whole on-time.
 
 The signal path runs from the rail edge to the gate of the clamp array.
 
@@ -38,9 +40,9 @@ The blocks are listed in the next table.
 Block        Content
 ===========  =============================================================================
 detector     30 ns and 1 us edge RCs, set PMOS and set NMOS
-restorer     keeper latch with capacitive preset, timer, Schmitt trigger, reset window,
-             lockout, gate pull-down
-driver       four-stage taper, foot NMOS, boost PMOS
+restorer     keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset
+             pulse, lockout, delayed gate pull-down
+driver       four-stage taper, slow-fall resistor, boost PMOS
 clamp_unit   400 um of sg13_hv_nmos at L = 0.45 um and 2.5 pF of cap_cmim across the rail
 clamp_array  16 clamp units on the VDD, VSS and gate buses
 mode_switch  MODE pull-down, decode, two transmission gates and holds
@@ -94,7 +96,8 @@ The corners are the five locked ones (tt, ss_hot, ss_cold, ff_hot and
 ff_hot_rcmax) and sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C), which the
 crossings run found worst for the start-up of the gate
 (``doc/crossings.rst``). Rows with rsrc sweep the source resistance of the
-release bench, and rows under mismatch hold at every one of their 20 samples.
+release bench, and rows under mismatch hold at every one of their samples
+(20 for ramp_fast, release and glitch_step, 10 for the second-pulse sweep).
 
 4 Power-up ramps
 ================
@@ -121,24 +124,53 @@ ramp of a few microseconds, which fast mode disables.
 
 A step to 1.32 V in 10 ns through 1 ohm fires the clamp once. The on-time is
 measured from the step until the gate falls below half of VDD. At the end of
-the on-time the Schmitt trigger on the timer (``trip_b``) starts the reset
-window (``rst``), which lasts about ten edge time constants. During the
-window the keeper is held reset and the timer is cleared, and only the boost
-PMOS can turn the array on. The slow-path lockout then holds the
-standard-mode detector off until its node has returned near VSS.
+the on-time the Schmitt trigger on the timer (``trip_b``) gives a reset pulse
+(``rst``) of 17 to 30 ns, which flips the keeper and clears the timer. Nothing
+holds the keeper reset after the pulse. The gate then falls through the
+40 kohm resistor in the source of the driver's last NMOS, from VDD to 0.3 V in
+0.29 to 1.07 us at the corners and source resistances of bench ``release``.
+That is at least five ``detb`` time constants at tt, ss_cold and ff_hot, where
+the detector's block row measures them (23 to 58 ns). ``detb`` follows the
+recovering supply with a lag of at most 84.8 mV (behind 24 ohm, ss_cold), far
+below the 0.37 V at which it sets the keeper. The restorer's 40 um gate
+pull-down lets go as soon as the keeper sets and takes hold only after the fall,
+through a delay that the keeper's reset starts. It begins to conduct 0.34 to
+2.1 us after the trip, with the gate already at 0.04 to 0.31 V, below the
+array threshold, and when its drive reaches 0.6 V the gate is below 7 mV (rows
+``gate_hold``), all read from bench ``release`` of the whole sign-off run. The
+slow-path lockout then holds the standard-mode detector off until its node has
+returned near VSS.
 
-The next table gives the on-time of each mode beside the model's (section 6),
-and the reset window and lockout of bench ``release`` behind 1 ohm, at every
-corner. The on-times are the ``ontime_std`` and ``ontime_fast`` rows of the
-whole sign-off run of this revision, and the window and lockout are read
-from the release run behind 1 ohm of the same run, all on the extracted
-blocks.
+A discharge that arrives while the keeper is set holds the timer at VSS for
+as long as ``detb`` lags VDD by a PMOS threshold, so the on-time counts from
+the last discharge. One that arrives during the fall sets the keeper again,
+the driver lifts the gate at once, and the clamp gets a whole on-time.
+
+The on-time ends when the gate passes half of VDD, part way down the slow
+fall, while the model's on-time is the timer alone, so the transistors read
+0.26 to 0.84 us longer. The next table gives the on-time of each mode beside
+the model's (section 6), and the gate fall and lockout of bench ``release``
+behind 1 ohm, at every corner. The on-times are the ``ontime_std`` and
+``ontime_fast`` rows of the whole sign-off run of this revision, and the fall
+and lockout are read from the release run behind 1 ohm of the same run, all on
+the extracted blocks.
 
 .. include:: generated/ontime.rst
 
+Bench ``second_pulse`` fires the powered clamp behind 24 ohm with a 1 A pulse
+(10 ns rise, 100 ns flat) and finds its timer trip, gate fall and lockout in a
+first pass. Each clamp then gets a second pulse of the same shape 0.11 us
+before the trip, at the trip, at 0.1, 0.5 and 0.9 of the gate fall, or
+halfway through the lockout. The next table gives the highest VDD of any
+second pulse, the most firings of any clamp (counted from the first pulse),
+the trip and fall of the first pass, and the CPU time of the bench at each
+corner, from the same run.
+
+.. include:: generated/second_pulse.rst
+
 Figure ``doc/plots/ds_ontime.png`` compares the on-times with their limits,
-and figure ``doc/plots/ds_release.png`` shows the release sequence of both
-modes at tt behind 1 ohm.
+and figure ``doc/plots/ds_release.png`` shows the release of both modes at tt
+behind 24 ohm, with the slow fall shaded.
 
 .. image:: plots/ds_ontime.png
 
@@ -151,9 +183,10 @@ modes at tt behind 1 ohm.
 at each corner by the ``model`` bench from simulations of the extracted
 blocks. The model has four parts:
 
-- Leakage is the sum of one subthreshold term a block, fitted at 27 and 125 C.
-  Below room temperature the blocks leak more than that law, so the model
-  reads low at -40 C.
+- Leakage is the sum over the blocks of a subthreshold term and a gate
+  tunnelling floor, which rises 2.6 times from -40 to 125 C. Both terms are
+  fitted through each block's currents at -40, 27 and 125 C, and the row
+  ``model_leak`` holds the largest error against the whole clamp to 25 %.
 - Clamp voltage against current comes from a grid of one unit's drain current
   over drain and gate voltage, times the unit count, behind the estimated bus.
 - The on-time is the timer RC charging to the upper trip of the Schmitt

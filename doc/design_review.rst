@@ -5,7 +5,11 @@ railclamp design review
 The plan was reviewed before any circuit work against the specification and
 the locked limits, by reading and hand calculation (R1 to R8). The first cut
 was then read as a designer reads it, netlists, benches and waveforms, and the
-release plan was reviewed again (R9 to R13). Each fault is one row below, with
+release plan was reviewed again (R9 to R13). A second discharge inside the
+reset window of R10 was then found unclamped, and the plan of the slow
+release that replaced the window was reviewed (R14 to R19). R14 and R18 were
+simulated, the others were found by hand from device sweeps and earlier
+figures. Each fault is one row below, with
 its fix and the run that covers it. Status figures are from the whole sign-off
 run of this revision (``make test``, ``build/signoff/railclamp/report.json``),
 in which every block is simulated from its extracted layout and the wiring
@@ -22,64 +26,95 @@ Case  Failing case                        Severity  Fix                         
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the rail in   pulse_1a at every corner, with   Met. VDD passes 1 V at 1.05 ns (tt) and
       rail leaves 0.38 ns between 1 V               the units, one-stage boost PMOS from   t_vdd_1v and t_gate_on printed   1.08 ns (ss_cold), the gate passes 0.6 V
-      and 2.8 V, too short for latch                ``detb`` to the gate, and a foot NMOS                                   0.10 and 0.12 ns later. Worst peak
-      and driver                                    that opens the driver's last NMOS                                       2.16 V at ss_hot.
-                                                    during the edge
+      and 2.8 V, too short for latch and            ``detb`` to the gate, and a foot NMOS                                   0.09 and 0.11 ns later. Worst peak 2.16 V
+      driver                                        that opens the driver's last NMOS                                       at ss_hot. The foot NMOS of the fix was
+                                                    during the edge                                                         replaced by the slow-fall resistor of R14,
+                                                                                                                            and the worst peak is unchanged.
 R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer, reworked as   ontime to 30 us in both modes,   Met. refires 0 in ontime, pulse_powered
-      release step re-sets the latch                R9 to R12 describe                     release bench, refires rows at   and release at every corner.
-      and the clamp chatters unseen                                                        every corner
-R3    pulse_powered with a 1 ohm          High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.42 V and release_tt
-      supply passes with a dead clamp               resting at VDD, idd_after of both      function_tt                      0.012 uA at tt. The fault is caught.
+      release step re-sets the latch and            R9 to R12 describe                     release bench, refires rows at   and release at every corner.
+      the clamp chatters unseen                                                            every corner
+R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.47 V and release_tt
+      passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.011 uA at tt. The fault is caught.
                                                     sources
-R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
-      latch powers up set near 0.26 V               the set current held below the         brown-out rows, set-trip sweep   23 mV (ss_cold), no glitch case fires.
-                                                    keeper at every VDD                    (``make set-trip``)              The 40 % lag budget of the sweep is open
-                                                                                                                            below 0.17 V at ff_hot_rcmax
-                                                                                                                            (doc/set_trip.rst).
-R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 96 mV
-      only at the end                               and hold, limit 100 mV                 startup_std                      (sf_hot). The fault is caught.
-R6    Powered clamp at ss_cold pulls      High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.67 V (ff_hot, release
-      the timer supply below its                    supply of the timer, vdd_on_min_v      every corner behind up to        behind 24 ohm) to 0.84 V (ss_cold),
-      working level                                 printed                                24 ohm                           release met at every corner.
-R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 2.16 % (ss_cold),
-      supply                                        against VDD on a ramping supply        model fault array_half           2.13 % at ff_hot. With 8 of the 16 units,
-                                                                                                                            peak_1a_std reads 3.05 V and the model
-                                                                                                                            3.06 V at ss_hot, and both fail.
-R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.89 us (ff_hot) to 3.84 us
-      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.082 to 0.178
+R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most 43
+      latch powers up set near 0.26 V               the set current held below the keeper  brown-out rows, set-trip sweep   mV (ss_cold), no glitch case fires. The 40
+                                                    at every VDD                           (``make set-trip``)              % lag budget of the sweep is open below
+                                                                                                                            0.15 V at ff_hot_rcmax (doc/set_trip.rst).
+R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 93.6 mV
+      only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault is caught.
+R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.66 V (release behind
+      timer supply below its working                supply of the timer, vdd_on_min_v      every corner behind up to 24     24 ohm) at the lowest, release met at
+      level                                         printed                                ohm                              every corner.
+R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 2.49 % (tt), 1.13
+      supply                                        against VDD on a ramping supply        model fault array_half           % at ff_hot. The fault array_half is
+                                                                                                                            caught.
+R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.92 us (ff_hot) to 3.89 us
+      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.074 to 0.157
                                                                                                                             us.
-R9    ontime at ff_hot_rcmax, standard    High      Schmitt trigger on ``tmr`` with its    release bench, 0.2 to 24 ohm in  Met. refires 0 in all 60 release runs and
+R9    ontime at ff_hot_rcmax, standard    High      Schmitt trigger on ``tmr`` with its    release bench, 0.2 to 24 ohm in  Met. refires 0 in every release run and
       mode: the trip stage has no                   lower threshold at 0.16 to 0.19 of     both modes at every corner, 20   all 240 mismatch samples (1, 4 and 24 ohm
-      hysteresis, the reset is weak and             VDD, a reset-window latch driven at    mismatch samples at              at ff_hot_rcmax and ss_cold).
-      a few-ohm source refires the clamp            full swing, the window ending only     ff_hot_rcmax and ss_cold
-                                                    once the latch has let go
-R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for a window  pulse_powered second pulse 1 us  Met. Second peak at most 2.49 V (sf_hot)
-      release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  in standard mode and 2.50 V in fast mode.
-      not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         ``detb`` lags VDD by at most 0.3 mV when
-                                                    ss_cold). The timer is cleared                                          the window ends.
-                                                    whenever the keeper is reset, so a
+      hysteresis, the reset is weak and             VDD, a reset-window latch driven at    mismatch samples at              at ff_hot_rcmax and ss_cold). The
+      a few-ohm source refires the clamp            full swing, the window ending only     ff_hot_rcmax and ss_cold         reset-window latch of the fix was replaced
+                                                    once the latch has let go                                               by the reset pulse of R14.
+R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for a window  pulse_powered second pulse 1 us  Superseded by R14, which found a second
+      release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  pulse inside the window unclamped. The
+      not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         window is gone. The second pulse of
+                                                    ss_cold). The timer is cleared                                          pulse_powered, 1 us after the fall, peaks
+                                                    whenever the keeper is reset, so a                                      at most at 2.54 V (sf_hot).
                                                     new discharge gets a whole on-time
-R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 0.4 mV in
+R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 14 mV in
       the supply's jump at release, so              detector that needs ``tmr``, ``dets``  lockout and dets at the clear    standard mode, where the hold empties
-      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 51 to 362 mV in fast mode,
+      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 75 to 394 mV in fast mode,
       the step                                      twice the set NMOS against a 0.2 uA                                     where ``dets`` is not joined to the set
                                                     load                                                                    NMOS.
 R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by the         glitch, MODE to standard 0.1 us  Met. Array current at most 44 nA
       lockout joins a charged ``dets``              lockout, which clears only on          after a fast-mode release        (ss_cold).
       to the set NMOS                               ``dets``                               behind 24 ohm, held to 1 mA
-R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00055 uA at ss_cold
+R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00045 uA at ss_cold
       figure without its prefix                     as_printed                                                              and is judged.
+R14   A second 1 A pulse inside the       High      No window. A reset pulse of 17 to 30   second_pulse, each mode, every   Met. Every second pulse peaks at most at
+      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.44 V (ff_hot, fast mode) and 2.45 V
+      V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
+      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.29
+                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.07 us, detb lags by at most 84.8 mV,
+                                                    time constants                         release_lag_std                  and refires stay 0. The fault is caught.
+R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0134 mA
+      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0108 mA under
+      10 % glitch step                                                                     samples at ff_hot and ss_cold;   mismatch (ff_hot).
+                                                                                           second_pulse
+R16   A discharge 0.11 us before the      High      Timer hold: while detb lags VDD by a   second_pulse cases 0.11 us       Met. The pulse 0.11 us before the trip
+      timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.85 to 2.14 V (tt to ss_hot). A
+      and is released under 1 A                     at VSS, so the on-time counts from                                      schematic run at tt with the hold left out
+                                                    the last discharge                                                      gave the same peak and firings, because
+                                                                                                                            the slow fall alone outlasts a 100 ns
+                                                                                                                            pulse; the hold keeps the release from
+                                                                                                                            starting under a longer discharge.
+R17   A footed gate pull-down breaks the  High      The 40 um pull-down is driven by a     startup rows at sf_hot;          Met. Start-up gate at most 93.6 mV
+      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold) and 95.1 mV at the ss_cold_rcmin
+                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    crossing (doc/crossings.rst). The gate is
+                                                    resistor empties, never footed. It                                      below 7 mV when the pull-down's drive
+                                                    lets go at once when the keeper sets                                    reaches 0.6 V.
+                                                    and takes hold after the fall
+R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
+      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.38 % (ss_hot). The turn-on paths are
+      floor does not fit the model from             its own temperature term in the model  signoff/char.toml                measured; only a coupling capacitor with a
+      -40 C                                                                                (doc/stretch.rst)                thick last pull-up reaches 0.96 uA, at
+                                                                                                                            3.60 V of peak_vf. No attempt was made,
+                                                                                                                            and the stretch rows stay open.
+R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 180 s at ss_cold and 176 to 215 s a
+      worst timing and overruns its CPU             pass finds the trip, fall and lockout  ss_cold                          mismatch sample, in the sign-off run with
+      time                                          of each clamp, three clamps a deck                                      every core busy.
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 
 2 Notes
 =======
 
-In standard mode the lockout lasts 0.66 to 0.96 us, shorter than the 3 us that
-the plan expected. The lockout's hold on ``sets`` also empties ``dets`` through
-the standard-mode gate, so the slow path is cleared rather than waited out,
-and the lockout ends on the node that could set the keeper, as the plan
-requires. In fast mode ``dets`` decays through its own resistor, and the
-lockout lasts 0.95 to 3.0 us.
+In standard mode the lockout lasts 0.31 to 0.43 us behind 1 ohm, shorter
+than the 3 us that the plan expected. The lockout's hold on ``sets`` also
+empties ``dets`` through the standard-mode gate, so the slow path is cleared
+rather than waited out, and the lockout ends on the node that could set the
+keeper, as the plan requires. In fast mode ``dets`` decays through its own
+resistor, and the lockout lasts 0.86 to 2.4 us.
 
 The model's fault array_half stops the loop that types out the clamp units at
 the middle of the row, as a wrong loop bound would. It is a slip rather than
@@ -101,8 +136,18 @@ fast mode), its leakage at 125 C.
 The planted fault preset_caps_reversed exchanges the two keeper presets, in
 the schematic and the drawn restorer alike, so that LVS still matches. With the
 redesigned restorer the latch output rises only to 119 mV on the 1 us ramp at
-ss_cold under that fault, against 23 mV without it, so on_peak catches it with
-little room. The fault against startup_std exchanges ``on`` and ``on_b`` at the
+ss_cold under that fault, against 43 mV without it, so on_peak catches it with
+little room (the 119 mV is from an earlier run). The fault against startup_std exchanges ``on`` and ``on_b`` at the
 restorer, which reverses the preset as the driver sees it. The layout fault
 unit_ties_missing leaves the substrate-tie ring out of the clamp unit, which
 LVS of the clamp unit and the rule script (LU.b) catch.
+
+The planted fault pulldown_undelayed drives the restorer's gate pull-down
+straight from ``on_b``, as before the slow release, in the schematic and the
+drawn restorer alike. The gate then falls in a few nanoseconds, ``detb`` lags
+the recovering supply by up to 514 mV and the clamp chatters (43 refires at
+ff_hot behind 24 ohm), in a ``signoff sim`` of the release bench on the
+extracted blocks with the fault applied. release_lag_std catches it in the
+sign-off run. The release bench reads the lockout and the pull-down with
+measures that may fail on such a chattering clamp, so that they cannot void
+the run in which the lag is read.

@@ -195,3 +195,76 @@ temperature the blocks' currents level off well above the subthreshold law
 fit bent to reach that floor. Each term is now fitted through 27 and 125 C,
 where the leakage rows are, and the -40 C points stay on the datasheet plot
 as the model's known shortfall. At tt the model reads 12.0 nA.
+Each block has since been given a second term, a gate tunnelling floor that
+rises 2.6 times from -40 to 125 C, and both terms are fitted through all three
+temperatures, so the model now follows the -40 C points as well.
+
+18 Second pulse inside the reset window not clamped
+===================================================
+
+A second 1 A pulse that reached the powered clamp behind 24 ohm inside the
+0.2 to 0.6 us reset window after a firing drove VDD to 8.7 to 10.1 V, on the
+extracted blocks at tt, ff_hot_rcmax and ss_cold in both modes. The window
+held ``on`` low and ``on_b`` high, and the restorer's 40 um gate pull-down,
+driven from ``on_b``, held the array gate near 1 V against the boost. The
+rows had missed it because the second pulse of pulse_powered came 1 us after
+the gate fall, after the window at every corner. The window is gone. A short
+reset pulse from the Schmitt trigger (15 to 30 ns) flips the keeper and
+clears the timer, a 40 kohm rhigh resistor in the source of the driver's last
+NMOS lets the gate fall over 0.29 to 1.07 us, and the gate pull-down takes
+hold through a delay, 0.34 to 2.1 us after the trip, only after the fall. The
+bench second_pulse places second pulses from 0.11 us before the timer trip to
+inside the lockout, and on the extracted blocks every one peaks at most at
+2.45 V.
+
+19 Time step too small at the lockout latch
+===========================================
+
+The first second_pulse decks, three clamps each, stopped with "timestep too
+small" at one or two corners, always where the lockout latch flipped, first
+at its stacked pull-up node and then at the rails beside it. Which corner
+stopped changed with every option. The lockout latch is now ratioed, like
+the keeper, with weak 0.15/1 um PMOS loads and no stacked node, and 20 fF
+presets on ``lock`` and ``lock_b`` slow its flip and power it up cleared.
+Each TLP edge of the bench also ends with 10 mV in 0.1 ns, as it begins.
+With these, every corner ran, but one mismatch sample of ff_hot_rcmax still
+stopped, so the bench runs such a deck once more with first-order gear,
+which is about six times slower. ``rshunt=1e12`` ran that deck too but not
+every corner, and was dropped.
+
+20 Gate pull-down released early behind 24 ohm
+==============================================
+
+The delay node ``dly`` of the gate pull-down charges to the supply of the
+firing, which is 0.78 V behind 24 ohm at tt. Once the supply recovered to
+1.2 V, the NOR that drives the pull-down saw ``dly`` below its threshold
+0.35 us after the reset, while the gate was still at 0.4 V. The NOR's NMOS on
+``dly`` went from 0.5 to 4 um, which moves its threshold down, and the
+pull-down now takes hold with the gate below 1 mV at every corner and source
+resistance of the release bench.
+
+21 Start-up gate with a weak pull-down NOR
+==========================================
+
+With the NOR's PMOS made 0.5/0.5 um to lower its threshold, the start-up gate
+at sf_hot rose to 103.8 mV against the 100 mV rows, because ``gpd`` no longer
+followed VDD at low supply and the 40 um pull-down held the gate less. The
+PMOS went back to 1/0.13 um and the threshold was lowered by the NMOS alone
+(entry 20), which gives 90.4 mV on the schematic.
+
+22 Repeated time point in a second_pulse table
+==============================================
+
+One mismatch sample at ss_cold of the first whole run of second_pulse stopped
+in bench/firing.py with "time does not increase". ngspice wrote its table
+with nine significant digits, and two time points of a fast edge 24 us into
+the run printed alike. The decks whose tables bench/firing.py reads
+(ontime, pulse_powered, release and second_pulse) now set ``numdgt`` to 12.
+
+23 Planted fault that the layout script could not draw
+======================================================
+
+The first build of the planted fault pulldown_undelayed stopped in
+layout/restorer.tcl, because the fault leaves ``gpd`` without a gate and the
+script labelled that net on its gate track. Each internal net is now
+labelled on the first track that it has.

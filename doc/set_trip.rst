@@ -12,7 +12,7 @@ power-up ramp. ``make set-trip`` runs the bench ``set_trip`` of
 1.32 V in steps of 20 mV it measures the smallest lag ``VDD - detb`` that
 sets the latch. The test circuit holds the detector, restorer, driver and
 mode_switch in fast mode with 15 pF on the gate, ``detb`` is forced by a
-source, the reset-window latch output ``rst`` is held low, and each point is a
+source, the reset pulse ``rst`` is held low, and each point is a
 30 us transient from the reset state, bisected to 0.5 mV. The lag that the
 clamp really sees is read from the ramp_fast stress (1 us ramp to 1.32 V
 through 1 ohm) on the whole clamp. The budget is a ramp lag below 40 % of the
@@ -37,12 +37,12 @@ over budget.
 =========================  ====  ============  ==============
 Figure                     Unit  ff_hot        ff_hot_rcmax
 =========================  ====  ============  ==============
-``ratio_max_pct``          %     39.3          69.6
+``ratio_max_pct``          %     34.6          61.2
 ``ratio_max_vdd_v``        V     0.10          0.10
-``trip_lag_min_mv``        mV    62.1          61.7
-``ramp_lag_max_mv``        mV    25.4          50.8
-``over_budget_points``           0             4
-``over_budget_top_vdd_v``  V                   0.16
+``trip_lag_min_mv``        mV    69.5          69.5
+``ramp_lag_max_mv``        mV    25.0          50.0
+``over_budget_points``           0             3
+``over_budget_top_vdd_v``  V                   0.14
 =========================  ====  ============  ==============
 
 The next table gives the trip lag, the ramp lag and their ratio at selected
@@ -53,32 +53,32 @@ supplies, from the run of ``make set-trip`` of this revision. Figure
 VDD      ff_hot trip      ff_hot ramp      ratio      rcmax trip       rcmax ramp       ratio
 V        mV               mV               %          mV               mV               %
 =======  ===============  ===============  =========  ===============  ===============  =========
-0.10     62.1             24.4             39.3       61.7             43.0             69.6
-0.20     135.2            25.0             18.5       135.2            49.1             36.3
-0.30     199.5            25.3             12.7       196.3            50.4             25.7
-0.40     243.0            25.2             10.4       237.9            50.6             21.3
-0.60     295.0            25.2             8.5        290.9            50.6             17.4
-0.80     328.1            25.2             7.7        325.0            50.6             15.6
-1.00     350.6            25.3             7.2        348.1            50.7             14.6
-1.20     366.8            25.3             6.9        364.5            50.7             13.9
-1.32     374.1            25.4             6.8        371.9            50.8             13.7
+0.10     69.5             24.0             34.6       69.5             42.6             61.2
+0.20     153.1            24.5             16.0       152.7            48.4             31.7
+0.30     202.4            24.8             12.3       198.3            49.6             25.0
+0.40     243.4            24.6             10.1       237.9            49.7             20.9
+0.60     295.0            24.6             8.3        291.2            49.6             17.0
+0.80     328.1            24.6             7.5        325.0            49.5             15.2
+1.00     351.1            24.5             7.0        348.1            49.5             14.2
+1.20     366.8            24.5             6.7        364.5            49.5             13.6
+1.32     374.1            24.5             6.6        371.9            49.5             13.3
 =======  ===============  ===============  =========  ===============  ===============  =========
 
-The budget holds at every point of ff_hot, though only by 0.7 points at
-0.10 V. At ff_hot_rcmax it is exceeded from 0.10 to 0.16 V, where the slow RC
-doubles the ramp lag and the trip lag falls towards 0.6 of VDD, because the
-latch has little gain at three thermal voltages of supply. The whole clamp
-does not fire on the same ramp (on_peak at most 23 mV, ramp_fast 0.088 mA
-including its 20 mismatch samples, on the extracted blocks), so the miss is a
-lack of margin below 0.17 V, kept open in signoff/pending.
+The budget holds at every point of ff_hot. At ff_hot_rcmax it is exceeded
+from 0.10 to 0.14 V, where the slow RC doubles the ramp lag and the trip lag
+falls towards 0.7 of VDD, because the latch has little gain at three thermal
+voltages of supply. The whole clamp does not fire on the same ramp (see the
+rows ramp_fast and on_peak of the datasheet), so the miss is a lack of margin
+below 0.15 V, kept open in signoff/pending.
 
-The earlier version of this table was simulated from the schematic netlists.
-On the extracted blocks the trip lag at 0.10 V fell from 64.5 to 62.1 mV at
-ff_hot and to 61.7 mV at ff_hot_rcmax, about 4 %, so the ratio there rose from
-37.7 to 39.3 % and from 66.1 to 69.6 %. The same bench run with
-``--schematic`` gives 64.5 mV again, so the change comes from the layouts.
-From 0.20 V up, no lag moved by more than 1.7 %, and the points over budget
-are the same four.
+With the slow release the restorer's reset window became a reset pulse, and
+the keeper now also drives the gate pull-down delay and its NOR. On the
+extracted blocks this raised the trip lag at 0.10 V from 62.1 to 69.5 mV at
+ff_hot and from 61.7 mV at ff_hot_rcmax, so the ratio there fell from 39.3 to
+34.6 % and from 69.6 to 61.2 %, and the points over budget went from four to
+three. From 0.20 V up no lag moved by more than 13 %. The test circuit now
+ties the restorer's ``detb`` input to the forced ``detb``, and still holds
+``rst`` low.
 
 3 Attempts
 ==========
@@ -109,4 +109,5 @@ set at all, but below 0.38 V only the boost can turn the array on, and at
 a discharge on a powered rail sets the keeper. It was run with ``make
 set-trip``'s bench at ff_hot_rcmax on the schematic netlists, in a copy of the
 project with only the keeper NMOS changed, and was not kept. The built clamp
-stays at 69.6 % at 0.10 V, and the budget stays open.
+read 69.6 % at 0.10 V then and reads 61.2 % with the slow release, and the
+budget stays open.

@@ -2,16 +2,18 @@
 railclamp stretch row attempts
 ===============================
 
-Two stretch rows are missed: idd_hot at 1 uA (2.39 uA at ff_hot_rcmax) and
-peak_vf at 3.3 V (3.73 V at ss_hot). Each was tried three times. A change was
+Two stretch rows are missed: idd_hot at 1 uA (2.42 uA at ff_hot_rcmax) and
+peak_vf at 3.3 V (3.56 V at ss_hot). Each was tried three times. A change was
 to be kept only if it lost no margin on a main row, and none did, so the
 built clamp is unchanged and both rows stay printed as unmet with the figures
-of the sign-off run.
+of the sign-off run. Sections 2 and 3 were measured on an earlier revision of
+the clamp, where the built clamp gave 2.39 uA and 3.73 V, and their figures are
+kept as the record of those attempts.
 
 1 Method
 ========
 
-Every attempt was simulated on the extracted blocks of this revision. The
+Every attempt was simulated on the extracted blocks of that revision. The
 deck and cell netlist of one ``signoff sim signoff/railclamp.toml BENCH
 --corner X`` run were copied, the change was made in the copy, and ngspice
 ran it again. A device change replaced the boost PMOS of the extracted driver.
@@ -46,8 +48,9 @@ No.  Change                                      idd_hot    startup   peak_1a   
 3    no boost                                    1.14       61.7      2.171     4.90       0.0879
 ===  ==========================================  =========  ========  ========  =========  =========
 
-Even with no boost at all the clamp leaks 1.14 uA, so the row is out of reach
-with this driver and array. The rest is the array (about 0.35 uA), the
+Even with no boost at all the clamp leaked 1.14 uA, so removing the boost
+alone does not meet the row. Section 4 takes the last PMOS of the driver out
+of the path as well. The rest is the array (about 0.35 uA), the
 driver's last PMOS (about 0.3 uA), the restorer, the detector and the mode
 switch. Every attempt also raises peak_vf, and each raises peak_1a by 1 to
 15 mV.
@@ -78,3 +81,104 @@ The third misses 3.3 V by 2 mV, raises the leakage by 1.3 uA and breaks the
 startup rows too. The
 two stretch rows pull the boost in opposite directions, so neither can be
 bought with it.
+
+4 Turn-on paths
+===============
+
+Two paths of the built driver turn the array gate on during a pulse: the
+boost PMOS ``xmboost`` on detb and the chain through the last pull-up
+``xmp4``. A capacitor from VDD to the gate is a third. Each was measured for
+both stretch rows, so that a budget for the two rows can be set from
+measured figures.
+
+4.1 Candidates
+--------------
+
+The next table lists the driver of each candidate.
+
+==============  ==============================================================
+Candidate       Driver
+==============  ==============================================================
+boost           built, with ``xmboost`` (``sg13_lv_pmos``, 100 um at
+                L = 0.13 um, gate on detb) from VDD to the gate
+coupling        ``xmboost`` removed, 6 pF from VDD to the gate and 100 kohm
+                from the gate to VSS, both ideal
+thick           ``xmp4`` as ``sg13_hv_pmos``, 840 um at L = 0.4 um in 84
+                fingers, boost kept
+coupling_thick  the changes of coupling and thick together
+==============  ==============================================================
+
+The capacitor and the 15 pF gate form a divider, so the gate rises at 0.29
+times the slew of the rail. On the 13 V/ns edge that is 3.7 V/ns, about the
+3.5 V/ns of the boost. The resistor holds the gate at VSS in standby and sets
+a time constant of 2.1 us with the 21 pF, 400 times the 5 ns pulse. On the
+100 us power-up of ``idd`` it lifts the gate by about 8 mV. It is in parallel
+with the 40 kohm fall path of the driver, so the release fall will be about
+30 % shorter, and on the 1 us ramp of ``ramp_fast`` the gate follows the
+divider to about 0.3 V. Neither effect was measured here.
+
+The thick pull-up has the drive of the thin one at 1.08 V and ss_hot by the
+figures of ``doc/device_choice.rst`` (0.0087 against 0.0488 mA/um), so it is
+840 um wide. By the same figures it leaks about 0.09 uA where the thin one
+leaks 0.29 uA, and it loads d3 with about 1.6 pF of gate against 0.57 pF. It
+is simulated with the kit's junction estimates, and the wiring extracted for
+the thin device is kept.
+
+The fourth candidate was added after the first three had run. Coupling
+missed 1 uA by 0.17 uA and thick saved 0.21 uA, so the two together were
+expected to fall just under the row.
+
+4.2 Results
+-----------
+
+The figures are from the bench ``turn_on`` of ``signoff/char.toml``
+(``char/turn_on.py``), run on the extracted blocks. For each candidate the
+bench copies the extracted cells of the corner into its run folder, changes
+the driver in that copy and runs the sign-off decks ``bench/idd.sp`` and
+``bench/pulse_vf.sp`` on it, reading the standard-mode clamp. No candidate is
+drawn and no product netlist is changed. The built candidate repeats the
+figures of the sign-off benches ``idd`` and ``pulse_vf`` exactly. The table
+was made with the following commands::
+
+   signoff sim signoff/char.toml turn_on --corner ff_hot_rcmax -j 1 --out /tmp/stretch/ff
+   signoff sim signoff/char.toml turn_on --corner ss_hot -j 1 --out /tmp/stretch/ss
+   python3 char/turn_on.py gather /tmp/stretch/ff /tmp/stretch/ss
+
+The next table gives both figures of each candidate. The idd_hot row is
+judged at ff_hot_rcmax and the peak_vf row at ss_hot, and the other corner is
+given for reference.
+
+==============  ============  ========  ========  ============
+Candidate       idd           idd       peak_vf   peak_vf
+                ff_hot_rcmax  ss_hot    ss_hot    ff_hot_rcmax
+                uA            uA        V         V
+==============  ============  ========  ========  ============
+boost           2.419         0.111     3.557     3.140
+coupling        1.166         0.074     3.543     3.253
+thick           2.213         0.083     3.599     3.156
+coupling_thick  0.960         0.046     3.595     3.263
+==============  ============  ========  ========  ============
+
+4.3 Reading
+-----------
+
+The boost draws 1.25 uA of the 2.42 uA at ff_hot_rcmax. The coupling turns
+the gate on as well as the boost does on the 0.2 ns edge (3.543 V against
+3.557 V at ss_hot) and draws no standby current, because the capacitor has no
+DC path and the resistor lies across a gate held at VSS. The idd runs also
+log the gate peak at power-up, 24 mV with the coupling against 65 mV built at
+ff_hot_rcmax, but the startup row is judged at sf_hot, which was not run.
+
+The thin last pull-up is a turn-on path of its own. On the edge the detector
+sets on and the chain pulls d3 to 0.12 V by the time VDD peaks at ss_hot, so
+``xmp4`` conducts with nearly the whole rail across it. With the thick device
+d3 is still at 1.40 V at that moment, because the 12 um ``xmn3`` must
+discharge about three times the gate capacitance. These d3 levels come from
+copies of the bench's ss_hot pulse_vf decks with d3 saved. The thick pull-up
+costs 42 mV of peak_vf beside the boost and 52 mV beside the coupling, and it
+saves 0.21 uA in both pairs.
+
+Only coupling_thick meets 1 uA, at 0.960 uA with 40 nA to spare at
+ff_hot_rcmax, and it loses 38 mV of peak_vf at ss_hot against the built
+clamp. The row is also judged at ff_hot, which was not run. No candidate
+comes near 3.3 V, and the lowest peak is that of the coupling at 3.543 V.

@@ -126,6 +126,16 @@ foreach {cell kind width length count} $cells {
     set dimensions($cell) [list $width $length $count]
 }
 
+# rfall as equal segments in series
+set fall_width    1.0
+set fall_length  28.0
+set fall_segments 7
+set fall_pitch    2.0
+set labels [generate rhigh_rfall rhigh [list w $fall_width l [expr {$fall_length / $fall_segments}] \
+    bar 0 guard 0 vias 0 doports 1]]
+set fall_top    [lindex [dict get $labels R1] 1]
+set fall_bottom [lindex [dict get $labels R2] 1]
+
 load driver
 
 # ============================================================================
@@ -159,7 +169,6 @@ set placement [list \
     mn2     driver_n1     $x_stage2                    $y_foot \
     mn3     driver_n6x2   $x_stage3                    $y_foot \
     mn4     driver_n5x8   $x_tail                      $y_last \
-    mfoot   driver_n5x8   $x_tail                      $y_foot \
 ]
 
 foreach {name cell x y} $placement {
@@ -217,12 +226,38 @@ rect via1 0.3 -30.6 68.5 -30.4
 # Large devices
 # ============================================================================
 
-# A PMOS strip carries up to 1.6 mA of the 40 mA turn-on peak and an NMOS strip
-# 3 mA of the 12 mA release peak.  Metal2 to Metal5 give every strip 4.5 mA.
+# A PMOS strip carries up to 1.6 mA of the 40 mA turn-on peak, and Metal2 to
+# Metal5 give every strip 4.5 mA.
 fingers mp4    [expr {$gate_top - 1.0}]    [expr {$vdd_bottom + 1.0}] 5
 fingers mboost [expr {$gate_top - 1.0}]    [expr {$vdd_bottom + 1.0}] 5
 fingers mn4    [expr {$gate_bottom + 1.0}] [expr {$foot_top - 1.0}]   5
-fingers mfoot  [expr {$foot_bottom + 1.0}] [expr {$vss_top - 1.0}]    5
+
+# ============================================================================
+# Fall resistor
+# ============================================================================
+
+# An odd segment count leaves the first segment's top end under the foot bus
+# and the last segment's bottom end over the VSS bus.
+set x_fall [expr {$x_gate_west + 1.0}]
+set y_fall [expr {($foot_bottom + $vss_top) / 2.0}]
+set y_fall_top    [expr {$y_fall + $fall_top}]
+set y_fall_bottom [expr {$y_fall + $fall_bottom}]
+
+for {set index 0} {$index < $fall_segments} {incr index} {
+    set x [expr {$x_fall + $index * $fall_pitch}]
+    place rhigh_rfall $x $y_fall
+    if {$index < $fall_segments - 1} {
+        set joint [expr {$index % 2 == 0 ? $y_fall_bottom : $y_fall_top}]
+        rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
+                [expr {$x + $fall_pitch + 0.23}] [expr {$joint + 0.15}]
+    }
+}
+
+set x_fall_end [expr {$x_fall + ($fall_segments - 1) * $fall_pitch}]
+stack $x_fall $y_fall_top 1 2
+vertical m2 $x_fall $y_fall_top $foot_bottom
+stack $x_fall_end $y_fall_bottom 1 2
+vertical m2 $x_fall_end $y_fall_bottom $vss_top
 
 # ============================================================================
 # Taper
@@ -295,14 +330,10 @@ horizontal m3 $y_on $x_in1 $x_on
 # detb
 # ============================================================================
 
-set y_detb [bar_y mfoot 1]
-set x_foot_gate [expr {[lindex [strips mfoot] end] + 1.2}]
+set y_detb -16.0
 
 bar_out mboost 1 $x_detb 2
 vertical m2 $x_detb [bar_y mboost 1] $y_detb
-stack $x_detb $y_detb 2 3
-bar_out mfoot 1 $x_foot_gate 3
-horizontal m3 $y_detb $x_foot_gate $x_detb
 
 # ============================================================================
 # Ports

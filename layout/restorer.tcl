@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# restorer.tcl  layout of the keeper, timers, window and lockout
+# restorer.tcl  layout of the keeper, timers, lockout and gate hold
 # ----------------------------------------------------------------------------
 
 # A failed run must not leave the previous GDS behind.
@@ -26,21 +26,14 @@ set transistors {
     msn1     n     0.5   0.5   1   sn      tmr     VSS
     msn2     n     0.5   0.13  1   trip_b  tmr     sn
     msn3     n     0.3   0.13  1   VDD     trip_b  sn
-    mwp1     p     1     0.13  1   rst     trip_b  VDD
-    mwp2     p     1     0.13  1   rst     rst_b   VDD
-    mwn1     n     1     0.13  1   rst     trip_b  wn1
-    mwn2     n     1     0.13  1   wn1     rst_b   VSS
-    mwp3     p     1     0.13  1   rst_b   rst     VDD
-    mwp4     p     1     0.13  1   rst_b   done_b  VDD
-    mwn3     n     1     0.13  1   rst_b   rst     wn2
-    mwn4     n     1     0.13  1   wn2     done_b  VSS
-    mrip     p     0.3   0.13  1   rst_n   rst     VDD
-    mrin     n     0.3   0.13  1   rst_n   rst     VSS
-    mwclr    n     0.5   0.13  1   win     rst_n   VSS
-    mdp      p     0.3   0.13  1   done_b  win     VDD
-    mdn      n     0.3   0.13  1   done_b  win     VSS
+    mrip     p     1     0.13  1   rst     trip_b  VDD
+    mrin     n     0.5   0.13  1   rst     trip_b  VSS
     mrstn    n     4     0.13  1   on      rst     VSS
-    mrstp    p     4     0.13  1   on_b    rst_b   VDD
+    mrstp    p     4     0.13  1   on_b    trip_b  VDD
+    mhp      p     0.5   0.13  1   hold    detb    VDD
+    mhn      n     0.15  1     1   hold    VDD     VSS
+    mth      n     1     0.13  1   tmr     hold    VSS
+    mtxh     n     1     0.13  1   tmrx    hold    VSS
     mil1     p     0.15  10    1   il1     VSS     VDD
     mil2     p     0.15  10    1   il2     VSS     il1
     mil3     p     0.15  10    1   il3     VSS     il2
@@ -48,23 +41,27 @@ set transistors {
     mit      n     2     0.13  1   idle    tmr     VSS
     mid      n     2     0.13  1   idle    dets    VSS
     mir      n     0.5   0.13  1   idle    rst     VSS
-    mlp1     p     0.5   0.13  1   lk1     idle    VDD
-    mlp2     p     0.5   0.13  1   lock    lock_b  lk1
+    mlp2     p     0.15  1     1   lock    lock_b  VDD
     mln1     n     0.3   0.13  1   lock    idle    VSS
     mln2     n     0.3   0.13  1   lock    lock_b  VSS
-    mlp3     p     0.5   0.13  1   lkb1    rst     VDD
-    mlp4     p     0.5   0.13  1   lock_b  lock    lkb1
+    mlp4     p     0.15  1     1   lock_b  lock    VDD
     mln3     n     0.3   0.13  1   lock_b  rst     VSS
     mln4     n     0.3   0.13  1   lock_b  lock    VSS
     mhold    n     2     0.13  1   sets    lock    VSS
-    mgpd     n     5     0.13  8   gate    on_b    VSS
+    mdp      p     1     0.13  1   dly     on_b    VDD
+    mdn      n     0.5   0.13  1   dlyr    on_b    VSS
+    mgp1     p     1     0.13  1   gn1     dly     VDD
+    mgp2     p     1     0.13  1   gpd     on      gn1
+    mgn1     n     4     0.13  1   gpd     dly     VSS
+    mgn2     n     1     0.13  1   gpd     on      VSS
+    mgpd     n     5     0.13  8   gate    gpd     VSS
 }
 
 # An even segment count puts both ends of a resistor at the bottom.
 #   device   w     l     segments  ends
 set resistors {
     rtmr     0.5   79    4         on   tmr
-    rwin     0.5   83    4         rst  win
+    rdly     0.5   250   10        dly  dlyr
 }
 
 # bottom plates on VSS, the first array west of the other two
@@ -72,17 +69,17 @@ set resistors {
 set arrays {
     ctmrx    26.5  3   3   tmrx
     ctmr     25.8  2   2   tmr
-    cwin     25.8  2   1   win
+    cdly     25.8  2   1   dly
 }
 
 # presets, one plate each
 #   device   w     top   bottom
 set presets {
-    cprs     3.6   rst   VSS
     cpre     5.8   on    VSS
     cpreb    5.8   VDD   on_b
     cptr     3.6   VDD   trip_b
-    cprsb    3.6   VDD   rst_b
+    cplk     3.6   lock  VSS
+    cplkb    3.6   VDD   lock_b
 }
 
 # ============================================================================
@@ -93,11 +90,12 @@ set presets {
 #   group    NMOS row                               PMOS row
 set groups {
     keeper   {mkn1 mkn2}                            {mkp1 mkp2}
-    reset    {mrstn mtclr mtxclr mgpd}              {mrstp}
+    reset    {mrstn mtclr mtxclr mrin}              {mrstp mrip}
     schmitt  {msn1 msn2 msn3}                       {msp1 msp2 msp3}
-    window   {mwn1 mwn2 mwn3 mwn4 mrin mwclr mdn}   {mwp1 mwp2 mwp3 mwp4 mrip mdp}
+    hold     {mhn mth mtxh}                         {mhp}
     idle     {mit mid mir}                          {mil1 mil2 mil3 mil4}
-    lockout  {mln1 mln2 mln3 mln4 mhold}            {mlp1 mlp2 mlp3 mlp4}
+    lockout  {mln1 mln2 mln3 mln4 mhold}            {mlp2 mlp4}
+    pulldown {mdn mgn1 mgn2 mgpd}                   {mdp mgp1 mgp2}
 }
 
 set track_pitch     0.6
@@ -346,6 +344,26 @@ track_ports {
     tmrx  drain_n
     dets  gate_n
     sets  drain_n
+    detb  gate_p
+}
+
+# Internal nets keep their names in the extracted netlist, where the
+# testbenches probe them. Each label goes on the first track that the net has.
+foreach name {rst trip_b lock gpd hold dly} {
+    set found {}
+    foreach channel {drain_n gate_n gate_p drain_p} {
+        if {[info exists track_start($channel,$name)]} {
+            set found $channel
+            break
+        }
+    }
+    if {$found eq {}} {
+        error "net $name has no track to label"
+    }
+    set x [um [expr {$track_start($found,$name) + 0.1}]]
+    set y [um [track_y $found $name]]
+    box values $x $y $x $y
+    label $name c m3
 }
 
 gds write $gds

@@ -23,9 +23,9 @@ DECKS = ("pulse_1a", "model_leak", "model_ramp", "model_timer", "model_unit", "m
 WORKERS = 2
 TIMER_VDD = 1.32
 
-# Below room temperature the blocks' currents level off above the
-# subthreshold law, so the terms are fitted where the leakage rows are.
-FIT_TEMPS = (27.0, 125.0)
+# temperatures of model_leak.sp
+FIT_TEMPS = (-40.0, 27.0, 125.0)
+NOTE_SHARE = 0.01
 LEVELS = np.round(np.arange(0.02, 3.401, 0.02), 3)
 LEAK_BLOCKS = {"vunit": "clamp_unit", "vdrv": "driver", "vdet": "detector",
                "vres": "restorer", "vmds": "mode_switch", "vmdf": "mode_switch"}
@@ -120,21 +120,54 @@ def leakage_points(stdout):
             temp, source = command.number(match.group(1), line), match.group(2)
             points.setdefault(source, {})[temp] = -command.number(match.group(3), line)
     expected = set(LEAK_BLOCKS) | set(CLAMP_SOURCES.values())
-    missing = expected - set(points)
-    if missing or any(len(points[source]) != 3 for source in expected):
-        raise BenchError("model_leak: missing currents of " + ", ".join(sorted(missing or expected)))
+    short = sorted(source for source in expected
+                   if set(points.get(source, {})) != set(FIT_TEMPS))
+    if short:
+        raise BenchError("model_leak: missing currents of " + ", ".join(short))
     return points
 
 
 def leakage_terms(points, units):
+    """Gate floor and subthreshold term of each block, through its three points."""
     terms = {}
     for mode, sources in MODE_SOURCES.items():
         terms[mode] = {}
         for source in sources:
-            i_ref, theta = model.fit_subthreshold(FIT_TEMPS, [points[source][t] for t in FIT_TEMPS])
-            count = units if LEAK_BLOCKS[source] == "clamp_unit" else 1
-            terms[mode][LEAK_BLOCKS[source]] = {"count": count, "i_ref_a": i_ref, "theta": theta}
+            block = LEAK_BLOCKS[source]
+            try:
+                fit = model.fit_leakage(FIT_TEMPS, [points[source][t] for t in FIT_TEMPS])
+            except model.ModelError as error:
+                raise BenchError(f"model_leak: {block} ({source}) does not fit: {error}") from None
+            count = units if block == "clamp_unit" else 1
+            terms[mode][block] = {"count": count, **fit}
     return terms
+
+
+def leakage_notes(terms, points):
+    """One line for each block that its fit meets only within more than NOTE_SHARE."""
+    notes = []
+    for mode, sources in MODE_SOURCES.items():
+        for source in sources:
+            block = LEAK_BLOCKS[source]
+            for temp in FIT_TEMPS:
+                ratio = float(model.block_leakage(temp, terms[mode][block])) / points[source][temp]
+                if abs(ratio - 1.0) > NOTE_SHARE:
+                    notes.append(f"model_leak: {mode} {block} ({source}) fitted to "
+                                 f"{ratio:.3g} times its current at {temp:g} C")
+    return notes
+
+
+def leakage_error(params, points):
+    """Largest |model - transistors| / transistors of the whole clamp, in percent."""
+    errors = []
+    for mode, source in CLAMP_SOURCES.items():
+        for temp in FIT_TEMPS:
+            measured = points[source][temp]
+            if measured <= 0:
+                raise BenchError(f"model_leak: {source} draws {measured:g} A at {temp:g} C")
+            found = float(model.leakage(temp, params["leakage"][mode]))
+            errors.append(100.0 * abs(found - measured) / measured)
+    return max(errors)
 
 
 def timer_terms(stdout):
@@ -210,6 +243,9 @@ def bench():
     figures["peak_error_std_pct"] = errors["std"]
     figures["peak_error_fast_pct"] = errors["fast"]
     figures["peak_error_pct"] = max(errors.values())
+    figures["model_leak_error_pct"] = leakage_error(params, leak)
+    for note in leakage_notes(params["leakage"], leak):
+        print(note, file=sys.stderr)
 
     write_curves(folder, params, leak, array_measured, traces, model_traces)
     (folder / "model_figures.json").write_text(json.dumps(figures, indent=1))
@@ -227,6 +263,7 @@ def write_curves(folder, params, leak, array_measured, traces, model_traces):
         curves["leakage"][mode] = {
             "model_temp_c": temps.tolist(),
             "model_a": model.leakage(temps, params["leakage"][mode]).tolist(),
+            "model_floor_a": model.gate_leakage(temps, params["leakage"][mode]).tolist(),
             "clamp_temp_c": sorted(leak[CLAMP_SOURCES[mode]]),
             "clamp_a": [leak[CLAMP_SOURCES[mode]][t] for t in sorted(leak[CLAMP_SOURCES[mode]])]}
         time, vdd, gate = model_traces[mode]

@@ -9,7 +9,19 @@ from pathlib import Path
 import numpy as np
 
 KELVIN = 273.15
-T_REF = 27.0 + KELVIN
+T_REF  = 27.0 + KELVIN
+
+# Thin-oxide tunnelling rises about 2.6 times from -40 to 125 C at ff. The
+# coefficient is held, not fitted, because three temperatures cannot fix
+# four parameters.
+GATE_ALPHA = math.log(2.6) / 165.0
+
+# Leakage fit. theta is the threshold over n kT/q, so the grid reaches past
+# every real threshold, and a block pressed against its end is still judged
+# by FIT_TOLERANCE, the factor by which the fit may miss a point.
+THETA_GRID    = np.arange(2.0, 40.0001, 0.25)
+THETA_STEPS   = 80
+FIT_TOLERANCE = 2.0
 
 
 class ModelError(Exception):
@@ -21,7 +33,7 @@ class ModelError(Exception):
 # ============================================================================
 
 def subthreshold(temp_c, i_ref, theta):
-    """One block's off-current: I = Iref (T/Tref)^2 exp(theta (1 - Tref/T)).
+    """Subthreshold term of one block: I = Iref (T/Tref)^2 exp(theta (1 - Tref/T)).
 
     theta is the threshold over n kT/q at the reference temperature, so a
     larger theta means a steeper rise with temperature.
@@ -30,23 +42,102 @@ def subthreshold(temp_c, i_ref, theta):
     return i_ref * ratio ** 2 * np.exp(theta * (1.0 - 1.0 / ratio))
 
 
-def fit_subthreshold(temps_c, currents):
-    """Least-squares Iref and theta of one block from its simulated points."""
-    temps_c = np.asarray(temps_c, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if len(temps_c) < 2 or len(temps_c) != len(currents):
-        raise ModelError("a subthreshold fit needs two or more points")
-    if np.any(currents <= 0) or not np.all(np.isfinite(currents)):
+def gate_floor(temp_c, i_gate, alpha):
+    """One block's gate tunnelling: Ig = Ig0 exp(alpha (T - Tref))."""
+    return i_gate * np.exp(alpha * (np.asarray(temp_c, dtype=float) + KELVIN - T_REF))
+
+
+def block_leakage(temp_c, block):
+    """Off-current of one block: subthreshold term plus gate floor."""
+    return (subthreshold(temp_c, block["i_ref_a"], block["theta"])
+            + gate_floor(temp_c, block["i_gate_a"], block["gate_alpha"]))
+
+
+def leakage_amplitudes(temps_c, currents, theta, alpha):
+    """Ig0 and Iref of least squared relative error at one theta, neither negative.
+
+    The optimum is the free solution when both come out positive, and
+    otherwise the better of the two one-term fits.
+    """
+    columns = np.column_stack([gate_floor(temps_c, 1.0, alpha),
+                               subthreshold(temps_c, 1.0, theta)]) / currents[:, None]
+    target = np.ones(len(currents))
+    choices = []
+    both = np.linalg.lstsq(columns, target, rcond=None)[0]
+    if np.all(both > 0):
+        choices.append(both)
+    for index in range(2):
+        single = np.zeros(2)
+        single[index] = columns[:, index] @ target / (columns[:, index] @ columns[:, index])
+        choices.append(single)
+    residuals = [float(np.sum((columns @ choice - target) ** 2)) for choice in choices]
+    best = int(np.argmin(residuals))
+    return choices[best], residuals[best]
+
+
+def fit_leakage(temps_c, currents, alpha=GATE_ALPHA):
+    """Gate floor and subthreshold term of one block from its currents at
+    three temperatures.
+
+    For each theta the two amplitudes are a least-squares fit in relative
+    error, and theta is taken where that error is least, first on a grid
+    and then by golden section. Three points fix the three unknowns, so a
+    block that follows the law is met exactly.
+    """
+    try:
+        temps_c = np.asarray(temps_c, dtype=float)
+        currents = np.asarray(currents, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"off-currents are not all numbers: {currents!r}") from error
+    if temps_c.shape != (3,) or currents.shape != (3,):
+        raise ModelError("a leakage fit needs exactly three temperatures and three currents")
+    if not np.all(np.isfinite(temps_c)) or len(set(temps_c.tolist())) != 3:
+        raise ModelError(f"three distinct temperatures expected, got {temps_c.tolist()}")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise ModelError(f"off-currents must be positive, got {currents.tolist()}")
 
-    ratio = (temps_c + KELVIN) / T_REF
-    slope, intercept = np.polyfit(1.0 - 1.0 / ratio, np.log(currents / ratio ** 2), 1)
-    return float(math.exp(intercept)), float(slope)
+    def residual(theta):
+        return leakage_amplitudes(temps_c, currents, theta, alpha)[1]
+
+    # grid, then golden section
+    index = int(np.argmin([residual(theta) for theta in THETA_GRID]))
+    low = THETA_GRID[max(index - 1, 0)]
+    high = THETA_GRID[min(index + 1, len(THETA_GRID) - 1)]
+    golden = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(THETA_STEPS):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if residual(left) < residual(right):
+            high = right
+        else:
+            low = left
+    theta = float(0.5 * (low + high))
+    (i_gate, i_ref), _ = leakage_amplitudes(temps_c, currents, theta, alpha)
+
+    # checks
+    shown = ", ".join(f"{current:.4g} A at {temp:g} C" for temp, current in zip(temps_c, currents))
+    if i_gate <= 0:
+        raise ModelError(f"no gate floor fits, the cold current lies on or below the "
+                         f"subthreshold law ({shown})")
+    if i_ref <= 0:
+        raise ModelError(f"no subthreshold term fits, the current rises no faster than "
+                         f"the gate floor ({shown})")
+    fit = {"i_ref_a": float(i_ref), "theta": theta, "i_gate_a": float(i_gate), "gate_alpha": alpha}
+    ratios = block_leakage(temps_c, fit) / currents
+    worst = int(np.argmax(np.abs(np.log(ratios))))
+    if max(ratios[worst], 1.0 / ratios[worst]) > FIT_TOLERANCE:
+        raise ModelError(f"fit gives {ratios[worst]:.3g} times the current at "
+                         f"{temps_c[worst]:g} C, outside a factor {FIT_TOLERANCE:g} ({shown})")
+    return fit
 
 
 def leakage(temp_c, blocks):
-    """Sum of the blocks' subthreshold terms, each times its count."""
-    return sum(block["count"] * subthreshold(temp_c, block["i_ref_a"], block["theta"])
+    """Sum of the blocks' off-currents, each times its count."""
+    return sum(block["count"] * block_leakage(temp_c, block) for block in blocks.values())
+
+
+def gate_leakage(temp_c, blocks):
+    """Sum of the blocks' gate floors alone, each times its count."""
+    return sum(block["count"] * gate_floor(temp_c, block["i_gate_a"], block["gate_alpha"])
                for block in blocks.values())
 
 
@@ -322,9 +413,10 @@ def check_params(params):
         if not blocks:
             raise ModelError(f"leakage.{mode}: no blocks")
         for name, block in blocks.items():
-            check_shape(block, {"count": int, "i_ref_a": float, "theta": float},
+            terms = ("i_ref_a", "theta", "i_gate_a", "gate_alpha")
+            check_shape(block, {"count": int, **{term: float for term in terms}},
                         f"leakage.{mode}.{name}")
-            check_numbers([block["i_ref_a"], block["theta"]], f"leakage.{mode}.{name}",
+            check_numbers([block[term] for term in terms], f"leakage.{mode}.{name}",
                           positive=True)
         timer = params["timer"][mode]
         check_numbers([timer["tau_s"]], f"timer.{mode}.tau_s", positive=True)

@@ -5,7 +5,7 @@
 .subckt railclamp VDD VSS MODE
 
 xdetector  VDD VSS on on_b detb dets sets                    detector
-xrestorer  VDD VSS on on_b gate_drv tmr tmrx dets sets      restorer
+xrestorer  VDD VSS on on_b gate_drv tmr tmrx dets sets detb restorer
 xdriver    VDD VSS on detb gate_drv                          driver
 xarray     VDD VSS gate                                      clamp_array
 xmode      VDD VSS MODE dets sets tmr tmrx                   mode_switch

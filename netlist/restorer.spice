@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* restorer.spice  keeper latch, on-time timer, reset window and lockout
+* restorer.spice  keeper latch, on-time timer, lockout and gate hold
 * ----------------------------------------------------------------------------
 
-.subckt restorer VDD VSS on on_b gate tmr tmrx dets sets
+.subckt restorer VDD VSS on on_b gate tmr tmrx dets sets detb
 
 * keeper latch
 xmkp1   on_b   on     VDD    VDD sg13_lv_pmos w=0.3u  l=1u      ; weak, so the set NMOS wins
@@ -43,31 +43,19 @@ xmsn2   trip_b tmr    sn     VSS sg13_lv_nmos w=0.5u  l=0.13u
 xmsn3   VDD    trip_b sn     VSS sg13_lv_nmos w=0.3u  l=0.13u
 xcptr   VDD    trip_b        cap_cmim w=3.6u  l=3.6u    ; 20 fF, trip_b follows VDD up on an unpowered clamp
 
-* reset window latch, set by trip_b low, cleared by done_b low
-xmwp1   rst    trip_b VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-xmwp2   rst    rst_b  VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-xmwn1   rst    trip_b wn1    VSS sg13_lv_nmos w=1u    l=0.13u
-xmwn2   wn1    rst_b  VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-xmwp3   rst_b  rst    VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-xmwp4   rst_b  done_b VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-xmwn3   rst_b  rst    wn2    VSS sg13_lv_nmos w=1u    l=0.13u
-xmwn4   wn2    done_b VSS    VSS sg13_lv_nmos w=1u    l=0.13u
-xcprs   rst    VSS           cap_cmim w=3.6u  l=3.6u    ; 20 fF, powers up with rst low
-xcprsb  VDD    rst_b         cap_cmim w=3.6u  l=3.6u    ; 20 fF
-xmrip   rst_n  rst    VDD    VDD sg13_lv_pmos w=0.3u  l=0.13u
-xmrin   rst_n  rst    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
-
-* window timer, about 0.3 us and ten detb time constants
-xrwin   rst    win    VSS    rhigh    w=0.5u  l=83u     ; 269 kohm, same material as the edge RC
-xcwin0  win    VSS           cap_cmim w=25.8u l=25.8u   ; 2 pF in two parts
-xcwin1  win    VSS           cap_cmim w=25.8u l=25.8u
-xmwclr  win    rst_n  VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u   ; only once the latch has let go, to avoid a stall
-xmdp    done_b win    VDD    VDD sg13_lv_pmos w=0.3u  l=0.13u
-xmdn    done_b win    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
+* reset pulse, from the trip until the timer is cleared
+xmrip   rst    trip_b VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+xmrin   rst    trip_b VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 
 * keeper reset, stronger than both set devices
 xmrstn  on     rst    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; beats the 6 um set PMOS and xmkp2
-xmrstp  on_b   rst_b  VDD    VDD sg13_lv_pmos w=4u    l=0.13u   ; beats the 1 um set NMOS
+xmrstp  on_b   trip_b VDD    VDD sg13_lv_pmos w=4u    l=0.13u   ; beats the 1 um set NMOS
+
+* timer hold while detb lags VDD
+xmhp    hold   detb   VDD    VDD sg13_lv_pmos w=0.5u  l=0.13u
+xmhn    hold   VDD    VSS    VSS sg13_lv_nmos w=0.15u l=1u      ; trips below the set PMOS
+xmth    tmr    hold   VSS    VSS sg13_lv_nmos w=1u    l=0.13u
+xmtxh   tmrx   hold   VSS    VSS sg13_lv_nmos w=1u    l=0.13u
 
 * idle detector on tmr, dets and rst, ratioed against a weak load
 xmil1   il1    VSS    VDD    VDD sg13_lv_pmos w=0.15u l=10u     ; four in series, 0.16 to 0.21 uA at 1.32 V
@@ -79,17 +67,30 @@ xmid    idle   dets   VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; twice the set 
 xmir    idle   rst    VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u
 
 * slow-path lockout latch, set by rst, cleared by idle
-xmlp1   lk1    idle   VDD    VDD sg13_lv_pmos w=0.5u  l=0.13u
-xmlp2   lock   lock_b lk1    VDD sg13_lv_pmos w=0.5u  l=0.13u
+* Ratioed rather than stacked, because the floating node of a stacked
+* pull-up stopped ngspice with a time step too small.
+xmlp2   lock   lock_b VDD    VDD sg13_lv_pmos w=0.15u l=1u      ; weak, so the clear NMOS wins
 xmln1   lock   idle   VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmln2   lock   lock_b VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
-xmlp3   lkb1   rst    VDD    VDD sg13_lv_pmos w=0.5u  l=0.13u
-xmlp4   lock_b lock   lkb1   VDD sg13_lv_pmos w=0.5u  l=0.13u
+xmlp4   lock_b lock   VDD    VDD sg13_lv_pmos w=0.15u l=1u      ; weak, so the set NMOS wins
 xmln3   lock_b rst    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmln4   lock_b lock   VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmhold  sets   lock   VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; far stronger than the dets gate
+xcplk   lock   VSS           cap_cmim w=3.6u  l=3.6u    ; 20 fF, powers up with the lockout off
+xcplkb  VDD    lock_b        cap_cmim w=3.6u  l=3.6u    ; 20 fF, and slows the flip, which also stopped ngspice
 
-* gate pull-down while reset
-xmgpd   gate   on_b   VSS    VSS sg13_lv_nmos w=40u   l=0.13u ng=8  ; gate peak at power-up 96 mV at sf_hot, 111 mV with 20 um
+* gate pull-down, held off until the slow fall is over
+* dly is charged at once while the keeper is set and decays through the
+* resistor after the reset, so the pull-down starts at power-up with dly low.
+xmdp    dly    on_b   VDD    VDD sg13_lv_pmos w=1u    l=0.13u
+xrdly   dly    dlyr   VSS    rhigh    w=0.5u  l=250u    ; 810 kohm, same material as the edge RC
+xmdn    dlyr   on_b   VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u   ; no current through the resistor while set
+xcdly0  dly    VSS           cap_cmim w=25.8u l=25.8u   ; 2 pF in two parts
+xcdly1  dly    VSS           cap_cmim w=25.8u l=25.8u
+xmgp1   gn1    dly    VDD    VDD sg13_lv_pmos w=1u    l=0.13u   ; strong, so gpd follows VDD at power-up
+xmgp2   gpd    on     gn1    VDD sg13_lv_pmos w=1u    l=0.13u
+xmgn1   gpd    dly    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; low trip, because dly only reaches the on-state supply
+xmgn2   gpd    on     VSS    VSS sg13_lv_nmos w=1u    l=0.13u   ; lets go as soon as the keeper sets
+xmgpd   gate   gpd    VSS    VSS sg13_lv_nmos w=40u   l=0.13u ng=8  ; holds the gate at power-up, 112 mV at sf_hot with 20 um
 
 .ends restorer

@@ -28,14 +28,17 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 MODES         = ("std", "fast")
 MODE_NAMES    = {"std": "standard", "fast": "fast"}
 
-RELEASE_RSRC    = 1.0
-RAMP_FIGURES    = ("ramp_std_min_us", "ramp_fast_min_us")
-RELEASE_FIGURES = ("window_std_us", "window_fast_us", "lockout_std_us", "lockout_fast_us",
-                   "rst_on_std", "rst_on_fast", "rst_off_std", "rst_off_fast",
-                   "lock_off_std", "lock_off_fast")
-MODEL_FIGURES   = ("model_vdd_peak_std_v", "vdd_peak_std_v", "model_vdd_peak_fast_v",
-                   "vdd_peak_fast_v", "peak_error_pct", "model_vclamp_1a_v", "vclamp_1a_v",
-                   "model_idd_std_na", "idd_std_na", "model_ontime_std_us", "model_ontime_fast_us")
+RELEASE_RSRC      = 1.0
+RELEASE_PLOT_RSRC = 24.0
+RAMP_FIGURES      = ("ramp_std_min_us", "ramp_fast_min_us")
+RELEASE_FIGURES   = ("gate_fall_std_us", "gate_fall_fast_us", "trip_std", "trip_fast",
+                     "fall_std", "fall_fast", "lock_off_std", "lock_off_fast")
+SECOND_PULSE_FIGURES = ("sweep_vdd_peak_std_v", "sweep_vdd_peak_fast_v", "sweep_firings_std",
+                        "sweep_firings_fast", "sweep_trip_std_us", "sweep_trip_fast_us",
+                        "sweep_fall_std_us", "sweep_fall_fast_us", "sweep_cpu_s")
+MODEL_FIGURES     = ("model_vdd_peak_std_v", "vdd_peak_std_v", "model_vdd_peak_fast_v",
+                     "vdd_peak_fast_v", "peak_error_pct", "model_vclamp_1a_v", "vclamp_1a_v",
+                     "model_idd_std_na", "idd_std_na", "model_ontime_std_us", "model_ontime_fast_us")
 
 # corners of each plot
 LEAKAGE_CORNERS = ("tt", "ff_hot")
@@ -502,10 +505,10 @@ def ontime_table(run):
         release = release_figures(run, corner)
         lines.append([corner, *map(significant, (
             ontime["std"], ontime["model_std"], ontime["fast"], ontime["model_fast"],
-            release["window_std_us"], release["window_fast_us"],
-            release["lockout_std_us"], release["lockout_fast_us"]))])
+            release["gate_fall_std_us"], release["gate_fall_fast_us"],
+            *(1e6 * (release[f"lock_off_{mode}"] - release[f"trip_{mode}"]) for mode in MODES)))])
     header = ["Corner", "On-time, standard (us)", "Model (us)", "On-time, fast (us)",
-              "Model (us)", "Window, standard (us)", "Window, fast (us)",
+              "Model (us)", "Gate fall, standard (us)", "Gate fall, fast (us)",
               "Lockout, standard (us)", "Lockout, fast (us)"]
     return rst_table(header, lines)
 
@@ -524,8 +527,23 @@ def model_table(run):
     return rst_table(header, lines)
 
 
+def second_pulse_table(run):
+    lines = []
+    for corner in run.config["corners"]:
+        figures = printed_figures(run.corner_dir("second_pulse", corner) / "command.log",
+                                  SECOND_PULSE_FIGURES)
+        lines.append([corner, *(f"{figures[name]:.0f}" if "firings" in name
+                                else significant(figures[name])
+                                for name in SECOND_PULSE_FIGURES)])
+    header = ["Corner", "Peak, standard (V)", "Peak, fast (V)", "Firings, standard",
+              "Firings, fast", "Trip, standard (us)", "Trip, fast (us)",
+              "Gate fall, standard (us)", "Gate fall, fast (us)", "CPU (s)"]
+    return rst_table(header, lines)
+
+
 TABLES = {"rows.rst": rows_table, "ramps.rst": ramps_table,
-          "ontime.rst": ontime_table, "model.rst": model_table}
+          "ontime.rst": ontime_table, "model.rst": model_table,
+          "second_pulse.rst": second_pulse_table}
 
 
 def tables(run):
@@ -584,26 +602,50 @@ def save(plt, figure, path):
     return path
 
 
+def leakage_curves(curves, source, mode):
+    """Model, gate floor and transistor points of one mode, the model spanning the points."""
+    found = {key: curve(curves, source, "leakage", mode, key)
+             for key in ("model_temp_c", "model_a", "model_floor_a", "clamp_temp_c", "clamp_a")}
+    for model_key in ("model_a", "model_floor_a"):
+        if len(found[model_key]) != len(found["model_temp_c"]):
+            raise DatasheetError(f"{shown(source)}: leakage.{mode}.{model_key} is not "
+                                 "one value a temperature")
+    if len(found["clamp_a"]) != len(found["clamp_temp_c"]):
+        raise DatasheetError(f"{shown(source)}: leakage.{mode}.clamp_a is not one value a "
+                             "temperature")
+    if (min(found["model_temp_c"]) > min(found["clamp_temp_c"])
+            or max(found["model_temp_c"]) < max(found["clamp_temp_c"])):
+        raise DatasheetError(f"{shown(source)}: leakage.{mode}.model_temp_c does not span "
+                             "the transistor points")
+    return found
+
+
 def plot_leakage(plt, run, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     colours = dict(zip(LEAKAGE_CORNERS, ("tab:blue", "tab:red")))
     for corner in LEAKAGE_CORNERS:
         curves, source = model_curves(run, corner)
+        found = {mode: leakage_curves(curves, source, mode) for mode in MODES}
         for mode, style, marker in (("std", "-", "o"), ("fast", "--", "s")):
-            temps = curve(curves, source, "leakage", mode, "model_temp_c")
-            model = curve(curves, source, "leakage", mode, "model_a")
-            points_t = curve(curves, source, "leakage", mode, "clamp_temp_c")
-            points = curve(curves, source, "leakage", mode, "clamp_a")
-            axes.plot(temps, [1e9 * value for value in model], style, color=colours[corner],
-                      linewidth=1.2, label=f"model, {MODE_NAMES[mode]}, {corner}")
-            axes.plot(points_t, [1e9 * value for value in points], marker, color=colours[corner],
-                      fillstyle="none", label=f"transistors, {MODE_NAMES[mode]}, {corner}")
+            data = found[mode]
+            axes.plot(data["model_temp_c"], [1e9 * value for value in data["model_a"]], style,
+                      color=colours[corner], linewidth=1.2,
+                      label=f"model, {MODE_NAMES[mode]}, {corner}")
+            axes.plot(data["clamp_temp_c"], [1e9 * value for value in data["clamp_a"]], marker,
+                      color=colours[corner], fillstyle="none",
+                      label=f"transistors, {MODE_NAMES[mode]}, {corner}")
+
+        # The floors of the two modes differ by the mode switch alone, so only the
+        # standard one is drawn.
+        floor = found["std"]
+        axes.plot(floor["model_temp_c"], [1e9 * value for value in floor["model_floor_a"]], ":",
+                  color=colours[corner], linewidth=1.0, label=f"gate floor, standard, {corner}")
     axes.set_yscale("log")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Supply leakage (nA)")
     axes.set_title("Supply leakage against temperature", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="lower right")
+    axes.legend(fontsize=6, ncol=2, loc="upper left")
     footnote(figure, run, ["model"], " and ".join(LEAKAGE_CORNERS))
     return save(plt, figure, path)
 
@@ -682,34 +724,36 @@ def plot_ontime(plt, run, path):
 
 
 def plot_release(plt, run, path):
-    folder = run.point_dir("release", RELEASE_CORNER, "rsrc", RELEASE_RSRC)
-    signals = (("gate", "gate"), ("tmr", "tmr"), ("xrestorer.trip_b", "trip_b"),
+    folder = run.point_dir("release", RELEASE_CORNER, "rsrc", RELEASE_PLOT_RSRC)
+    signals = (("vdd", "VDD"), ("detb", "detb"), ("gate", "gate"), ("tmr", "tmr"),
                ("xrestorer.rst", "rst"))
-    names = ["time"] + [f"x{mode}.{signal}" for mode in MODES for signal, _ in signals]
+    supply = {mode: f"vdd{mode}" for mode in MODES}
+    names = ["time"] + [supply[mode] if signal == "vdd" else f"x{mode}.{signal}"
+                        for mode in MODES for signal, _ in signals]
     columns = wrdata_columns(folder / "release.txt", names)
     figures = printed_figures(folder / "run.log", RELEASE_FIGURES)
     time = [1e6 * value for value in columns["time"]]
 
     figure, panels = plt.subplots(2, 1, figsize=FIGURE_SIZE, dpi=DPI)
     for axes, mode in zip(panels, MODES):
-        # The gate is drawn wider, because trip_b lies on it for most of the on-time.
-        styles = zip(signals, ("tab:blue", "tab:green", "tab:purple", "tab:orange"),
-                     (2.4, 1.1, 1.1, 1.1))
+        styles = zip(signals, ("0.2", "tab:red", "tab:blue", "tab:green", "tab:orange"),
+                     (1.1, 1.1, 2.4, 1.1, 1.1))
         for (signal, label), colour, width in styles:
-            axes.plot(time, columns[f"x{mode}.{signal}"], color=colour, linewidth=width,
-                      label=label)
-        axes.axvspan(1e6 * figures[f"rst_on_{mode}"], 1e6 * figures[f"rst_off_{mode}"],
-                     color="tab:orange", alpha=0.15, label="reset window")
+            name = supply[mode] if signal == "vdd" else f"x{mode}.{signal}"
+            axes.plot(time, columns[name], color=colour, linewidth=width, label=label)
+        axes.axvspan(1e6 * figures[f"trip_{mode}"], 1e6 * figures[f"fall_{mode}"],
+                     color="tab:blue", alpha=0.12, label="slow fall")
         axes.axvline(1e6 * figures[f"lock_off_{mode}"], color="0.3", linestyle="--",
                      linewidth=1.0, label="lockout ends")
-        axes.set_xlim(0, 1.3e6 * figures[f"lock_off_{mode}"])
+        end = max(figures[f"lock_off_{mode}"], figures[f"fall_{mode}"])
+        axes.set_xlim(0, 1.2e6 * end)
         axes.set_ylim(-0.1, 1.6)
         axes.set_ylabel(f"{MODE_NAMES[mode].capitalize()} mode (V)", fontsize=9)
         axes.grid(True, alpha=0.3)
     panels[1].set_xlabel("Time from the step (us)")
-    panels[0].legend(fontsize=7, ncol=6, loc="lower center", bbox_to_anchor=(0.5, 1.0),
+    panels[0].legend(fontsize=7, ncol=7, loc="lower center", bbox_to_anchor=(0.5, 1.0),
                      frameon=False, columnspacing=1.0, handlelength=1.5)
-    footnote(figure, run, ["release"], f"{RELEASE_CORNER}, rsrc = {RELEASE_RSRC:g} ohm")
+    footnote(figure, run, ["release"], f"{RELEASE_CORNER}, rsrc = {RELEASE_PLOT_RSRC:g} ohm")
     return save(plt, figure, path)
 
 

@@ -98,7 +98,7 @@ def test_corner_tables():
 
     ontime = table_rows(datasheet.ontime_table(run))
     assert ontime[2] == ["ss_hot", "3.70", "3.57", "1.17", "1.12",
-                         "0.417", "0.417", "0.810", "1.33"]
+                         "0.350", "0.350", "0.0900", "0.950"]
 
     model = table_rows(datasheet.model_table(run))
     assert model[1] == ["tt", "1.85", "1.85", "1.85", "1.85",
@@ -119,7 +119,7 @@ def test_significant(value, text):
 
 def test_check_passes_on_equal_tables(capsys):
     assert check(CASE) == 0
-    assert "4 tables agree" in capsys.readouterr().out
+    assert "5 tables agree" in capsys.readouterr().out
 
 
 def test_check_fails_on_a_changed_table(tmp_path, capsys):
@@ -130,7 +130,7 @@ def test_check_fails_on_a_changed_table(tmp_path, capsys):
     assert check(CASE, tables) == 1
     error = capsys.readouterr().err
     assert "-tt      3.39" in error and "+tt      3.38" in error
-    assert "1 of 4 tables differ" in error
+    assert "1 of 5 tables differ" in error
 
 
 def test_check_fails_on_a_missing_table(tmp_path, capsys):
@@ -170,6 +170,7 @@ def remove(path):
     ("spec/ramp_std", "bench ramp_std is not in the run"),
     ("spec/release/ff_hot_rsrc_1/run.log", "run.log: no such file"),
     ("spec/release/ss_hot_rsrc_1.0", "0 runs at ss_hot with rsrc = 1"),
+    ("spec/second_pulse/ff_hot", "bench second_pulse did not run at ff_hot"),
 ])
 def test_missing_file_fails(tmp_path, capsys, part, message):
     run = copied_run(tmp_path)
@@ -207,14 +208,38 @@ def edit(path, old, new):
     ("spec/model/tt/model_figures.json", '"vclamp_1a_v"', '"vclamp_v"', "no vclamp_1a_v"),
     ("spec/ramp_std/ss_hot/command.log", "ramp_fast_min_us = ", "ramp_fast_us = ",
      "no ramp_fast_min_us"),
-    ("spec/release/tt_rsrc_1/run.log", "window_fast_us = 3.7929900000e-01\n", "",
-     "no window_fast_us"),
+    ("spec/release/tt_rsrc_1/run.log", "gate_fall_fast_us = 2.7930000000e-01\n", "",
+     "no gate_fall_fast_us"),
 ])
 def test_missing_or_changed_row_fails(tmp_path, capsys, part, old, new, message):
     run = copied_run(tmp_path)
     edit(run / part, old, new)
     assert check(run) == 1
     assert message in capsys.readouterr().err
+
+
+def write_plots(run_folder, tmp_path):
+    return datasheet.main([str(run_folder), "--config", CONFIG,
+                           "--tables", str(tmp_path / "generated"),
+                           "--plots", str(tmp_path / "plots")])
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("tt", '"model_floor_a": [3.8e-09, 5.6e-09, 9.9e-09], ', "",
+     "no leakage.std.model_floor_a"),
+    ("ff_hot", '"model_floor_a": [3.952e-09, 5.824e-09, 1.0296e-08]',
+     '"model_floor_a": [3.952e-09, 5.824e-09]', "model_floor_a is not one value a temperature"),
+    ("tt", '"model_temp_c": [-40, 27, 125]', '"model_temp_c": [-20, 27, 125]',
+     "model_temp_c does not span the transistor points"),
+    ("tt", '"clamp_a": [4e-09, 1.2e-08, 5.1e-07]', '"clamp_a": [4e-09, "x", 5.1e-07]',
+     "not a number"),
+])
+def test_leakage_plot_with_a_changed_curve_fails(tmp_path, capsys, corner, old, new, message):
+    run = copied_run(tmp_path)
+    edit(run / "spec/model" / corner / "model_curves.json", old, new)
+    assert write_plots(run, tmp_path) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "plots" / "ds_leakage.png").exists()
 
 
 def test_two_runs_at_one_point_fail(tmp_path, capsys):

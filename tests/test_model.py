@@ -38,7 +38,8 @@ def conductance_unit(siemens):
 
 def params(unit=None, cap=10e-12, delay=0.0, volts=(0.0, 5.0), end=5e-9):
     levels = [0.02 * step for step in range(1, 171)]
-    block = {"count": 1, "i_ref_a": 1e-9, "theta": 20.0}
+    block = {"count": 1, "i_ref_a": 1e-9, "theta": 20.0, "i_gate_a": 2e-9,
+             "gate_alpha": model.GATE_ALPHA}
     timer = {"tau_s": 1e-6, "trip_ratio": 0.6}
     return {
         "corner": "tt",
@@ -66,23 +67,111 @@ def test_subthreshold_known_value():
     assert model.subthreshold(-40.0, 1e-9, 20.0) < 1e-10
 
 
-def test_subthreshold_fit_recovers_its_terms():
-    temps = [27.0, 125.0]
-    currents = [model.subthreshold(t, 3e-9, 15.0) for t in temps]
-    i_ref, theta = model.fit_subthreshold(temps, currents)
-    assert i_ref == pytest.approx(3e-9, rel=1e-6)
-    assert theta == pytest.approx(15.0, rel=1e-6)
+def test_gate_floor_rises_2_6_times_from_cold_to_hot():
+    assert model.gate_floor(27.0, 2e-9, model.GATE_ALPHA) == pytest.approx(2e-9, rel=1e-12)
+    ratio = (model.gate_floor(125.0, 2e-9, model.GATE_ALPHA)
+             / model.gate_floor(-40.0, 2e-9, model.GATE_ALPHA))
+    assert ratio == pytest.approx(2.6, rel=1e-9)
 
 
-def test_subthreshold_fit_rejects_a_current_of_zero():
-    with pytest.raises(model.ModelError):
-        model.fit_subthreshold([27.0, 125.0], [1e-9, 0.0])
+def test_block_leakage_known_value():
+    # at 125 C: 1e-9 x 241.7 + 2e-9 exp(98 ln(2.6) / 165) = 2.417e-7 + 3.528e-9
+    block = {"i_ref_a": 1e-9, "theta": 20.0, "i_gate_a": 2e-9, "gate_alpha": model.GATE_ALPHA}
+    assert model.block_leakage(27.0, block) == pytest.approx(3e-9, rel=1e-9)
+    assert model.block_leakage(125.0, block) == pytest.approx(2.417e-7 + 3.528e-9, rel=1e-3)
 
 
 def test_leakage_sums_each_block_times_its_count():
-    blocks = {"clamp_unit": {"count": 16, "i_ref_a": 1e-11, "theta": 20.0},
-              "driver": {"count": 1, "i_ref_a": 8e-9, "theta": 25.0}}
-    assert model.leakage(27.0, blocks) == pytest.approx(16 * 1e-11 + 8e-9, rel=1e-9)
+    blocks = {"clamp_unit": {"count": 16, "i_ref_a": 1e-11, "theta": 20.0, "i_gate_a": 1e-13,
+                             "gate_alpha": 0.005},
+              "driver": {"count": 1, "i_ref_a": 8e-9, "theta": 25.0, "i_gate_a": 3e-9,
+                         "gate_alpha": 0.005}}
+    assert model.leakage(27.0, blocks) == pytest.approx(16 * (1e-11 + 1e-13) + 8e-9 + 3e-9,
+                                                        rel=1e-9)
+    assert model.gate_leakage(27.0, blocks) == pytest.approx(16 * 1e-13 + 3e-9, rel=1e-9)
+
+
+# ============================================================================
+# Leakage fit
+# ============================================================================
+
+FIT_TEMPS = (-40.0, 27.0, 125.0)
+
+
+def block_currents(temps, i_ref, theta, i_gate, alpha=model.GATE_ALPHA):
+    block = {"i_ref_a": i_ref, "theta": theta, "i_gate_a": i_gate, "gate_alpha": alpha}
+    return [float(model.block_leakage(temp, block)) for temp in temps]
+
+
+@pytest.mark.parametrize("temps", [FIT_TEMPS, (125.0, 27.0, -40.0), (27.0, -40.0, 125.0)])
+def test_leakage_fit_recovers_its_terms_in_any_order(temps):
+    currents = block_currents(temps, 5e-9, 15.0, 3e-9)
+    fit = model.fit_leakage(temps, currents)
+    assert fit["i_ref_a"] == pytest.approx(5e-9, rel=1e-6)
+    assert fit["theta"] == pytest.approx(15.0, rel=1e-6)
+    assert fit["i_gate_a"] == pytest.approx(3e-9, rel=1e-6)
+    assert fit["gate_alpha"] == model.GATE_ALPHA
+
+
+def test_leakage_fit_with_a_floor_that_dominates_the_cold_point():
+    # the floor is over 3000 times the subthreshold term at -40 C
+    currents = block_currents(FIT_TEMPS, 1e-10, 20.0, 1e-9)
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    floor = model.gate_floor(-40.0, fit["i_gate_a"], fit["gate_alpha"])
+    assert floor / currents[0] > 0.99
+    assert fit["i_gate_a"] == pytest.approx(1e-9, rel=1e-6)
+    assert fit["theta"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_leakage_fit_with_a_small_floor():
+    # the floor is a tenth of the cold current, and lost at 125 C
+    currents = block_currents(FIT_TEMPS, 1e-11, 22.0, 2e-15)
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    assert fit["i_gate_a"] == pytest.approx(2e-15, rel=1e-5)
+    assert fit["i_ref_a"] == pytest.approx(1e-11, rel=1e-6)
+
+
+def test_leakage_fit_passes_through_its_points():
+    currents = [2.10772e-09, 8.30062e-09, 3.75061e-07]
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    block = dict(fit, count=1)
+    found = [float(model.block_leakage(temp, block)) for temp in FIT_TEMPS]
+    assert found == pytest.approx(currents, rel=1e-9)
+
+
+@pytest.mark.parametrize("temps, currents, message", [
+    (FIT_TEMPS, [2e-9, -8e-9, 4e-7], "positive"),
+    (FIT_TEMPS, [0.0, 8e-9, 4e-7], "positive"),
+    (FIT_TEMPS, [2e-9, float("nan"), 4e-7], "positive"),
+    (FIT_TEMPS, [2e-9, "8n", 4e-7], "not all numbers"),
+    (FIT_TEMPS, [2e-9, 8e-9], "exactly three"),
+    ((27.0, 125.0), [8e-9, 4e-7], "exactly three"),
+    ((-40.0, 27.0, 27.0), [2e-9, 8e-9, 4e-7], "distinct"),
+    (FIT_TEMPS, [4e-7, 8e-9, 2e-9], "no subthreshold term fits"),
+    (FIT_TEMPS, [2e-9, 8e-9, 3e-9], "no subthreshold term fits"),
+    (FIT_TEMPS, [1e-9, 1e-10, 1e-7], "0.0701 times the current at -40 C, outside a factor 2"),
+    (FIT_TEMPS, [5e-9, 1e-9, 4e-7], "outside a factor 2"),
+])
+def test_leakage_fit_rejects_garbled_currents(temps, currents, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_leakage(temps, currents)
+
+
+def test_leakage_fit_meets_a_block_off_the_law_within_its_tolerance():
+    # the detector at ss_cold draws more at -40 C than at 27 C
+    currents = [2.79488e-11, 2.03284e-11, 2.38859e-09]
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    ratios = [float(model.block_leakage(temp, fit)) / current
+              for temp, current in zip(FIT_TEMPS, currents)]
+    assert ratios == pytest.approx([0.591, 1.202, 0.999], abs=0.002)
+    assert fit["theta"] == pytest.approx(model.THETA_GRID[-1], rel=1e-6)
+
+
+def test_leakage_fit_rejects_a_cold_point_under_the_subthreshold_law():
+    currents = [float(model.subthreshold(temp, 1e-9, 20.0)) for temp in FIT_TEMPS]
+    currents[0] *= 0.5
+    with pytest.raises(model.ModelError, match="no gate floor fits"):
+        model.fit_leakage(FIT_TEMPS, currents)
 
 
 # ============================================================================
@@ -211,6 +300,8 @@ def test_missing_param_fails(path):
     lambda p: p["rail"]["std"].__setitem__(3, -1e-12),
     lambda p: p["gate_delay"]["fast"].pop(),
     lambda p: p["leakage"]["std"]["driver"].update(theta="x"),
+    lambda p: p["leakage"]["fast"]["driver"].update(i_gate_a=-1e-9),
+    lambda p: p["leakage"]["fast"]["driver"].pop("gate_alpha"),
     lambda p: p["pulse"].update(volts=[0.0]),
 ])
 def test_garbled_param_fails(change):

@@ -4,13 +4,16 @@ railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2. A
 30 ns RC detects the edge of a discharge and turns on 6400 um of thick-oxide
 NMOS between the rails, at once through a boost PMOS and then through a keeper
 latch and a tapered driver. A timer started only by the latch releases it after
-about 1 us (fast mode) or 3 us (standard mode). The release is a fixed
-sequence: a Schmitt trigger on the timer starts a reset window of about ten
-edge time constants, during which the keeper is held reset and the timer is
-cleared, and a slow-path lockout holds the standard-mode detector off until
-its node has returned near VSS. A discharge that arrives after the window sets
-the keeper again and gets a whole on-time. All five blocks are drawn, and
-every row below is simulated on their extracted layouts. A Python model
+about 1 us (fast mode) or 3 us (standard mode). At the release a Schmitt
+trigger on the timer gives a reset pulse of a few tens of nanoseconds, which
+flips the keeper and clears the timer, and the array gate then falls slowly,
+through a resistor in the driver, over several edge time constants, so the
+supply recovers without setting the keeper again. Nothing holds the keeper
+reset, so a discharge at any moment sets it again and gets a whole on-time,
+and the timer is held while the edge detector still sees a discharge. A
+slow-path lockout holds the standard-mode detector off until its node has
+returned near VSS. All five blocks are drawn, and every row below is
+simulated on their extracted layouts. A Python model
 (model/railclamp_model.py), fitted at each corner from block simulations,
 gives the leakage against temperature, the clamp voltage against current, the
 on-times and the peak VDD under the 1 A pulse, and doc/datasheet.rst is the
@@ -41,8 +44,8 @@ The blocks and ports are listed in the next table.
 | Block       | File                      | Ports                                   | Content |
 |-------------|---------------------------|-----------------------------------------|---------|
 | detector    | netlist/detector.spice    | VDD VSS on on_b detb dets sets          | 30 ns and 1 us edge RCs, set PMOS and set NMOS |
-| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets | keeper latch with capacitive preset, timer, Schmitt trigger, reset window, lockout, gate pull-down |
-| driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper, foot NMOS, boost PMOS |
+| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets detb | keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset pulse, lockout, delayed gate pull-down |
+| driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper, slow-fall resistor, boost PMOS |
 | clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                            | 400 um of sg13_hv_nmos and 2.5 pF of cap_cmim across the rail |
 | clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
 | mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx         | MODE pull-down, decode, two transmission gates and holds |
@@ -69,54 +72,71 @@ from `refires_ontime_fast` down are the project's own, and rows with rsrc sweep
 the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
-(doc/crossings.rst).
+(doc/crossings.rst). The bench second_pulse took 180 s of CPU time at ss_cold
+(176 to 215 s for each of its mismatch samples) in that run, with every core
+busy; it runs two decks of three clamps a mode, each twice.
 
-| Row                           | Limit    | Unit | Worst    | Corner                | Source    | Status        |
-|-------------------------------|----------|------|----------|-----------------------|-----------|---------------|
-| idd_typ_std                   | <= 200   | nA   | 12.1     | tt                    | extracted | met           |
-| idd_typ_fast                  | <= 200   | nA   | 11.5     | tt                    | extracted | met           |
-| idd_hot_std                   | <= 5000  | nA   | 2390     | ff_hot_rcmax          | extracted | met           |
-| idd_hot_fast                  | <= 5000  | nA   | 2390     | ff_hot_rcmax          | extracted | met           |
-| idd_hot_std_stretch           | <= 1000  | nA   | 2390     | ff_hot_rcmax          | extracted | stretch unmet |
-| idd_hot_fast_stretch          | <= 1000  | nA   | 2390     | ff_hot_rcmax          | extracted | stretch unmet |
-| peak_1a_std                   | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
-| peak_1a_fast                  | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
-| peak_vf_std                   | <= 3.3   | V    | 3.73     | ss_hot                | extracted | stretch unmet |
-| peak_vf_fast                  | <= 3.3   | V    | 3.73     | ss_hot                | extracted | stretch unmet |
-| ontime_fast                   | 0.3 to 3 | us   | 0.552    | ff_hot                | extracted | met           |
-| ontime_std                    | 1 to 10  | us   | 1.72     | ff_hot                | extracted | met           |
-| ramp_fast                     | <= 1     | mA   | 0.0884   | ss_cold               | extracted | met           |
-| ramp_fast_mismatch            | <= 1     | mA   | 0.0837   | ff_hot_rcmax sample 5 | extracted | met           |
-| function_tt                   | <= 2.8   | V    | 2.42     | tt                    | extracted | met           |
-| release_tt                    | <= 0.2   | uA   | 0.0121   | tt                    | extracted | met           |
-| function                      | <= 2.8   | V    | 2.49     | sf_hot                | extracted | met           |
-| release                       | <= 5     | uA   | 2.39     | ff_hot_rcmax          | extracted | met           |
-| startup_std                   | <= 100   | mV   | 96.1     | sf_hot                | extracted | met           |
-| startup_fast                  | <= 100   | mV   | 96.2     | sf_hot                | extracted | met           |
-| model_peak_1a                 | <= 10    | %    | 2.16     | ss_cold               | model     | met           |
-| refires_ontime_fast           | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_ontime_std            | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_powered               | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_std           | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_fast          | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_std_mismatch  | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_fast_mismatch | <= 0     |      | 0        | every run             | extracted | met           |
-| detb_settled_std              | <= 10    | mV   | 0.268    | ff_hot_rcmax rsrc=0.2 | extracted | met           |
-| detb_settled_fast             | <= 10    | mV   | 0.268    | ff_hot_rcmax rsrc=0.2 | extracted | met           |
-| second_pulse_std              | <= 2.8   | V    | 2.49     | sf_hot                | extracted | met           |
-| second_pulse_fast             | <= 2.8   | V    | 2.50     | sf_hot                | extracted | met           |
-| on_peak                       | <= 100   | mV   | 22.7     | ss_cold               | extracted | met           |
-| glitch_step_fast              | <= 1     | mA   | 0.0130   | ff_hot_rcmax          | extracted | met           |
-| glitch_step_std               | <= 1     | mA   | 0.0132   | ff_hot_rcmax          | extracted | met           |
-| glitch_brown_fast             | <= 1     | mA   | 0.0706   | ff_hot_rcmax          | extracted | met           |
-| glitch_brown_std              | <= 1     | mA   | 0.00595  | ff_hot_rcmax          | extracted | met           |
-| glitch_mode_up                | <= 1     | mA   | 0.0214   | ff_hot_rcmax          | extracted | met           |
-| glitch_mode_down              | <= 1     | mA   | 0.101    | ff_hot                | extracted | met           |
-| glitch_mode_release           | <= 1     | mA   | 4.39e-05 | ss_cold               | extracted | met           |
-| model_peak_std                | <= 2.8   | V    | 2.20     | ss_hot                | model     | met           |
-| model_peak_fast               | <= 2.8   | V    | 2.20     | ss_hot                | model     | met           |
-| ramp_std                      | <= 20    | us   | 3.84     | ff_hot_rcmax          | extracted | met           |
-| ramp_fast_min                 | <= 1     | us   | 0.178    | ff_hot_rcmax          | extracted | met           |
+| Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status        |
+|-----------------------------------|----------|------|----------|-----------------------|-----------|---------------|
+| idd_typ_std                       | <= 200   | nA   | 10.9     | tt                    | extracted | met           |
+| idd_typ_fast                      | <= 200   | nA   | 10.3     | tt                    | extracted | met           |
+| idd_hot_std                       | <= 5000  | nA   | 2420     | ff_hot_rcmax          | extracted | met           |
+| idd_hot_fast                      | <= 5000  | nA   | 2410     | ff_hot_rcmax          | extracted | met           |
+| idd_hot_std_stretch               | <= 1000  | nA   | 2420     | ff_hot_rcmax          | extracted | stretch unmet |
+| idd_hot_fast_stretch              | <= 1000  | nA   | 2410     | ff_hot_rcmax          | extracted | stretch unmet |
+| peak_1a_std                       | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
+| peak_1a_fast                      | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
+| peak_vf_std                       | <= 3.3   | V    | 3.56     | ss_hot                | extracted | stretch unmet |
+| peak_vf_fast                      | <= 3.3   | V    | 3.56     | ss_hot                | extracted | stretch unmet |
+| ontime_fast                       | 0.3 to 3 | us   | 0.785    | ff_hot                | extracted | met           |
+| ontime_std                        | 1 to 10  | us   | 1.95     | ff_hot                | extracted | met           |
+| ramp_fast                         | <= 1     | mA   | 0.115    | ss_cold               | extracted | met           |
+| ramp_fast_mismatch                | <= 1     | mA   | 0.0887   | tt sample 6           | extracted | met           |
+| function_tt                       | <= 2.8   | V    | 2.47     | tt                    | extracted | met           |
+| release_tt                        | <= 0.2   | uA   | 0.0109   | tt                    | extracted | met           |
+| function                          | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
+| release                           | <= 5     | uA   | 2.42     | ff_hot_rcmax          | extracted | met           |
+| startup_std                       | <= 100   | mV   | 93.6     | ss_cold               | extracted | met           |
+| startup_fast                      | <= 100   | mV   | 93.6     | ss_cold               | extracted | met           |
+| model_peak_1a                     | <= 10    | %    | 2.49     | tt                    | model     | met           |
+| refires_ontime_fast               | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_ontime_std                | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_powered                   | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_std               | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_fast              | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_std_mismatch      | <= 0     |      | 0        | every run             | extracted | met           |
+| refires_release_fast_mismatch     | <= 0     |      | 0        | every run             | extracted | met           |
+| release_lag_std                   | <= 150   | mV   | 84.8     | ss_cold rsrc=24       | extracted | met           |
+| release_lag_fast                  | <= 150   | mV   | 84.7     | ss_cold rsrc=24       | extracted | met           |
+| gate_fall_std                     | >= 0.29  | us   | 0.783    | ss_cold rsrc=24       | extracted | met           |
+| gate_fall_fast                    | >= 0.29  | us   | 0.780    | ss_cold rsrc=24       | extracted | met           |
+| gate_hold_std                     | <= 0.1   | V    | 0.00651  | ss_cold rsrc=24       | extracted | met           |
+| gate_hold_fast                    | <= 0.1   | V    | 0.00644  | ss_cold rsrc=24       | extracted | met           |
+| second_pulse_std                  | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
+| second_pulse_fast                 | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
+| pulse_sweep_std                   | <= 2.8   | V    | 2.33     | sf_hot                | extracted | met           |
+| pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met           |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.44     | ff_hot                | extracted | met           |
+| pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met           |
+| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.25     | ff_hot_rcmax sample 4 | extracted | met           |
+| pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met           |
+| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.45     | ff_hot_rcmax sample 9 | extracted | met           |
+| pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run             | extracted | met           |
+| on_peak                           | <= 100   | mV   | 42.8     | ss_cold               | extracted | met           |
+| glitch_step_fast                  | <= 1     | mA   | 0.0133   | ff_hot_rcmax          | extracted | met           |
+| glitch_step_std                   | <= 1     | mA   | 0.0134   | ff_hot_rcmax          | extracted | met           |
+| glitch_step_fast_mismatch         | <= 1     | mA   | 0.0105   | ff_hot sample 3       | extracted | met           |
+| glitch_step_std_mismatch          | <= 1     | mA   | 0.0108   | ff_hot sample 13      | extracted | met           |
+| glitch_brown_fast                 | <= 1     | mA   | 0.0708   | ss_cold               | extracted | met           |
+| glitch_brown_std                  | <= 1     | mA   | 0.00597  | ff_hot_rcmax          | extracted | met           |
+| glitch_mode_up                    | <= 1     | mA   | 0.0214   | ff_hot                | extracted | met           |
+| glitch_mode_down                  | <= 1     | mA   | 0.101    | ff_hot                | extracted | met           |
+| glitch_mode_release               | <= 1     | mA   | 4.44e-05 | ss_cold               | extracted | met           |
+| model_leak                        | <= 25    | %    | 3.38     | ss_hot                | model     | met           |
+| model_peak_std                    | <= 2.8   | V    | 2.19     | ss_hot                | model     | met           |
+| model_peak_fast                   | <= 2.8   | V    | 2.19     | ss_hot                | model     | met           |
+| ramp_std                          | <= 20    | us   | 3.89     | ff_hot_rcmax          | extracted | met           |
+| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met           |
 
 Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
 kind analog, with zero DRC errors, an LVS match and one row on the block alone
@@ -128,7 +148,7 @@ drawn blocks with the worst figure of that row, from the same `make test`.
 | clamp_unit  | 95.0 x 24.0   | VDD at 62.5 mA, gate on VDD    | <= 2.2 V     | 1.77 V    | ss_cold |
 | detector    | 85.1 x 77.2   | detb time constant             | 15 to 60 ns  | 58.1 ns   | ss_cold |
 | driver      | 69.0 x 47.6   | gate rise into 15 pF           | <= 20 ns     | 3.01 ns   | ss_cold |
-| restorer    | 156.0 x 91.4  | timer on-time, fast mode       | 0.3 to 3 us  | 0.537 us  | ff_hot  |
+| restorer    | 156.0 x 91.4  | timer on-time, fast mode       | 0.3 to 3 us  | 0.541 us  | ff_hot  |
 | mode_switch | 31.9 x 22.8   | tmrx behind tmr, standard mode | <= 50 mV     | 43.3 mV   | ss_cold |
 
 The pictures of the layouts are in doc/plots/layout_*.png. The project's own
@@ -139,7 +159,7 @@ any of them.
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
-- `make sim` runs every bench at tt, the model and the ramp search included, and prints the rows it judges.
+- `make sim` draws and extracts the five blocks, runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included), prints the rows it judges, and fails if a bench fails or a row is missed.
 - `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
 
 After `make test`, `make datasheet` writes the datasheet's tables (doc/generated/) and plots (doc/plots/) from that run.
@@ -155,6 +175,7 @@ The other targets are listed in the next table.
 | make datasheet    | doc/generated/*.rst and doc/plots/ds_*.png from the last whole sign-off run, by scripts/datasheet.py |
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
+| make turn-on      | standby leakage and peak_vf of each candidate turn-on path of the array gate, bench turn_on of signoff/char.toml (doc/stretch.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
 ngspice, Magic, the klayout Python module and the IHP SG13G2 PDK under
@@ -178,7 +199,7 @@ a corner (tt), each ngspice run on one thread.
 |-------------------------|---------|
 | doc/datasheet.rst       | the datasheet: function, pins and modes, every row of the run, ramps, on-time and release, model, layout, integration |
 | doc/design_review.rst   | reviewed faults of the plan and the first cut, fixes and status |
-| doc/stretch.rst         | the three attempts at each missed stretch row |
+| doc/stretch.rst         | the three attempts at each missed stretch row, and the turn-on paths measured for them |
 | doc/failures.rst        | design failures met so far, with cause and fix |
 | doc/crossings.rst       | the whole clamp at the crossings of the ranges |
 | doc/device_choice.rst   | oxide and length of the array, driver and boost |
