@@ -163,8 +163,7 @@ first pass. Each clamp then gets a second pulse of the same shape 0.11 us
 before the trip, at the trip, at 0.1, 0.5 and 0.9 of the gate fall, or
 halfway through the lockout. The next table gives the highest VDD of any
 second pulse, the most firings of any clamp (counted from the first pulse),
-the trip and fall of the first pass, and the CPU time of the bench at each
-corner, from the same run.
+and the trip and fall of the first pass at each corner, from the same run.
 
 .. include:: generated/second_pulse.rst
 

@@ -268,3 +268,11 @@ The first build of the planted fault pulldown_undelayed stopped in
 layout/restorer.tcl, because the fault leaves ``gpd`` without a gate and the
 script labelled that net on its gate track. Each internal net is now
 labelled on the first track that it has.
+
+24 CPU time in a generated datasheet table
+==========================================
+
+The first whole ``.ci/run`` after the slow release failed its datasheet
+check, because the second-pulse table carried the bench's CPU time, which
+changes from run to run with the machine's load. The table now holds only
+simulated figures, and the CPU time is quoted in the README from a named run.

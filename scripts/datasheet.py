@@ -35,7 +35,7 @@ RELEASE_FIGURES   = ("gate_fall_std_us", "gate_fall_fast_us", "trip_std", "trip_
                      "fall_std", "fall_fast", "lock_off_std", "lock_off_fast")
 SECOND_PULSE_FIGURES = ("sweep_vdd_peak_std_v", "sweep_vdd_peak_fast_v", "sweep_firings_std",
                         "sweep_firings_fast", "sweep_trip_std_us", "sweep_trip_fast_us",
-                        "sweep_fall_std_us", "sweep_fall_fast_us", "sweep_cpu_s")
+                        "sweep_fall_std_us", "sweep_fall_fast_us")
 MODEL_FIGURES     = ("model_vdd_peak_std_v", "vdd_peak_std_v", "model_vdd_peak_fast_v",
                      "vdd_peak_fast_v", "peak_error_pct", "model_vclamp_1a_v", "vclamp_1a_v",
                      "model_idd_std_na", "idd_std_na", "model_ontime_std_us", "model_ontime_fast_us")
@@ -537,7 +537,7 @@ def second_pulse_table(run):
                                 for name in SECOND_PULSE_FIGURES)])
     header = ["Corner", "Peak, standard (V)", "Peak, fast (V)", "Firings, standard",
               "Firings, fast", "Trip, standard (us)", "Trip, fast (us)",
-              "Gate fall, standard (us)", "Gate fall, fast (us)", "CPU (s)"]
+              "Gate fall, standard (us)", "Gate fall, fast (us)"]
     return rst_table(header, lines)
 
 

@@ -187,11 +187,12 @@ items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
 The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took
-12 min 0 s on 8 cores, of which the whole-clamp sign-off took 7 min 50 s for
-its rows and 2 min 46 s for its planted faults. With every core busy, the
-longest single simulation was pulse_powered at ss_cold (74 s), the model bench
-took up to 36 s a corner and the ramp search, 22 runs in sequence, up to 93 s
-a corner (tt), each ngspice run on one thread.
+35 min 0 s on 8 cores, with `make sim` first and then `make test`, in which
+the whole-clamp sign-off took 18 min 36 s for its rows and 8 min 45 s for its
+planted faults. It failed only its datasheet check, on the CPU time that the
+second-pulse table then carried (doc/failures.rst, entry 24); the tables of
+this revision agree with that run. In it second_pulse took 167 s of CPU time
+at ss_cold, each ngspice run on one thread.
 
 ## Documents
 
