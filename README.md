@@ -186,13 +186,11 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone with an empty HOME, took
-35 min 0 s on 8 cores, with `make sim` first and then `make test`, in which
-the whole-clamp sign-off took 18 min 36 s for its rows and 8 min 45 s for its
-planted faults. It failed only its datasheet check, on the CPU time that the
-second-pulse table then carried (doc/failures.rst, entry 24); the tables of
-this revision agree with that run. In it second_pulse took 167 s of CPU time
-at ss_cold, each ngspice run on one thread.
+The last whole run of `.ci/run`, in a fresh clone with an empty HOME, passed
+in 34 min 28 s on 8 cores, with `make sim` first and then `make test`, in
+which the whole-clamp sign-off took 18 min 5 s for its rows and 8 min 43 s
+for its planted faults. In it second_pulse took 146 s of CPU time at ss_cold,
+each ngspice run on one thread.
 
 ## Documents
 
