@@ -2,17 +2,32 @@
 # Makefile  railclamp build, simulation and sign-off
 # ----------------------------------------------------------------------------
 
+SHELL         := /bin/bash
 PYTHON        ?= python3
+VENV          := build/venv
+PY            := $(VENV)/bin/python
 CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on profile clean
 
 all: netlists
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# ============================================================================
+# Python environment
+# ============================================================================
+
+# Every script, and every python3 that signoff starts for a bench, runs in the
+# project's own environment, so the system Python is left alone.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ============================================================================
 # Generated netlists
@@ -20,15 +35,15 @@ setup:
 
 netlists: netlist/clamp_array.spice
 
-netlist/clamp_array.spice: scripts/gen_clamp_array.py
-	$(PYTHON) scripts/gen_clamp_array.py $@
+netlist/clamp_array.spice: scripts/gen_clamp_array.py | setup
+	$(PY) scripts/gen_clamp_array.py $@
 
 # ============================================================================
 # Layout
 # ============================================================================
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+KLAYOUT_PY ?= $(PY)
 DRAWN      := clamp_unit detector driver restorer mode_switch
 RES_BLOCKS := detector restorer driver
 GDS        := $(DRAWN:%=build/layout/%.gds)
@@ -36,7 +51,7 @@ GDS        := $(DRAWN:%=build/layout/%.gds)
 layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
 
 # Magic leaves the resistor marker layers out of its GDS, so they are added after.
-build/layout/%.gds: layout/%.tcl layout/rows.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl | setup
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
@@ -46,7 +61,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 # Magic's extraction with the fingers of each transistor joined, for speed
 build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+	$(PY) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacing rules, measured by the project itself
 rules: $(GDS)
@@ -54,20 +69,18 @@ rules: $(GDS)
 
 layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
 
-doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
+doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py | setup
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@
 
 # ============================================================================
 # Simulation at tt
 # ============================================================================
 
-# Every bench runs, and the target fails if any of them failed or missed a row.
+# One call of signoff sim runs every bench at once, and exits non-zero when a
+# bench fails or a row is missed or left without a figure.
 sim: setup netlists layout
-	@mkdir -p build/sim; status=0; for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench \
-	        > build/sim/$$bench.log 2>&1 || status=1; \
-	    grep -v '^Not a sign-off' build/sim/$$bench.log; \
-	done; exit $$status
+	@set -o pipefail; signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/sim \
+	    2>&1 | grep -v '^Not a sign-off'
 
 # The crossings of the ranges, outside CI; doc/crossings.rst keeps the figures.
 CROSSINGS := sf_cold fs_cold fs_hot ff_hot_lv ss_cold_rcmin
@@ -87,11 +100,11 @@ test: setup netlists layout pytest rules
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
 	done; \
-	$(PYTHON) scripts/datasheet.py --check build/signoff/railclamp || status=1; \
+	$(PY) scripts/datasheet.py --check build/signoff/railclamp || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: setup
+	$(PY) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
@@ -105,8 +118,8 @@ pending:
 # ============================================================================
 
 # Tables and plots of doc/datasheet.rst from the last whole sign-off run
-datasheet: layout-plots
-	$(PYTHON) scripts/datasheet.py build/signoff/railclamp
+datasheet: setup layout-plots
+	$(PY) scripts/datasheet.py build/signoff/railclamp
 
 # ============================================================================
 # Device and trip characterisation
@@ -114,19 +127,23 @@ datasheet: layout-plots
 
 # signoff sim empties its output folder first, so every corner goes in one
 # call, one at a time.
-char: layout
+char: setup layout
 	signoff sim signoff/char.toml devices -j 1 --out build/char
-	$(PYTHON) char/characterise.py gather build/char
+	$(PY) char/characterise.py gather build/char
 
 # Leakage and peak VDD of each turn-on path of the array gate, on the
 # extracted blocks; doc/stretch.rst keeps the figures.
 turn-on: netlists layout
 	signoff sim signoff/char.toml turn_on --corner ff_hot_rcmax,ss_hot -j 1 --out build/turn_on
-	$(PYTHON) char/turn_on.py gather build/turn_on
+	$(PY) char/turn_on.py gather build/turn_on
 
 set-trip: netlists layout
 	signoff sim signoff/char.toml set_trip --corner ff_hot,ff_hot_rcmax -j 1 --out build/set_trip
-	$(PYTHON) char/set_trip.py gather build/set_trip
+	$(PY) char/set_trip.py gather build/set_trip
+
+# Run time of every simulation and tool run of the last make sim and make test
+profile: setup
+	$(PY) scripts/cpu_profile.py build/sim build/signoff
 
 clean:
 	rm -rf build

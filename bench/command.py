@@ -130,12 +130,16 @@ def run(name, text, folder):
                             capture_output=True, text=True, check=False)
     log_path.write_text(result.stdout + result.stderr)
 
+    # The first error line goes into the message, so that a caller can tell a
+    # time step too small from other failures whatever the exit status.
+    errors = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
+              if ERROR_LINE.search(line)]
     if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
+        cause = f" ({errors[0]})" if errors else ""
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}{cause}, "
                          f"see {log_path}")
-    for line in (result.stdout + "\n" + result.stderr).splitlines():
-        if ERROR_LINE.search(line):
-            raise BenchError(f"{name}: {line.strip()}, see {log_path}")
+    if errors:
+        raise BenchError(f"{name}: {errors[0]}, see {log_path}")
     return result.stdout
 
 

@@ -9,14 +9,16 @@
 .param vs={1.32 + 0} vstep={1.452 + 0} vlow=0.2 tmode=150u
 
 * fast mode: 10 % step at 110 us, brown-out with 1 us edges at 150 us
-vsupf   supf 0 pwl(0 0 100u {vs} 110u {vs} 110.001u {vstep} 130u {vstep} 130.001u {vs}
-+                  150u {vs} 151u {vlow} 152u {vlow} 153u {vs} 200u {vs})
+* The flat corners 20 ns after each step put a time point where the current
+* windows open, so that the step figures do not follow the step size.
+vsupf   supf 0 pwl(0 0 100u {vs} 110u {vs} 110.001u {vstep} 110.02u {vstep} 130u {vstep}
++                  130.001u {vs} 130.02u {vs} 150u {vs} 151u {vlow} 152u {vlow} 153u {vs} 200u {vs})
 rsupf   supf vddf 1
 xfast   vddf 0 vddf railclamp
 
 * standard mode: the same step, brown-out with 20 us edges
-vsups   sups 0 pwl(0 0 100u {vs} 110u {vs} 110.001u {vstep} 130u {vstep} 130.001u {vs}
-+                  150u {vs} 170u {vlow} 171u {vlow} 191u {vs} 200u {vs})
+vsups   sups 0 pwl(0 0 100u {vs} 110u {vs} 110.001u {vstep} 110.02u {vstep} 130u {vstep}
++                  130.001u {vs} 130.02u {vs} 150u {vs} 170u {vlow} 171u {vlow} 191u {vs} 200u {vs})
 rsups   sups vdds 1
 xstd    vdds 0 modes railclamp
 
@@ -39,13 +41,14 @@ set num_threads=1
 save vsupf#branch vsups#branch vsupm#branch vsupr#branch xrel.gate
 
 * The mode change follows the release, so a first run finds the fall of the
-* gate, and the whole run is made again.
-tran 10n 6u 0 100n
+* gate, and the whole run is made again. Both runs limit the step to 1 us only,
+* because the edges and the release set their own small steps.
+tran 10n 6u 0 1u
 meas tran fall_rel when v(xrel.gate)=0.3 fall=last
 let mode_time = fall_rel + 0.1u
 alterparam tmode = $&mode_time
 reset
-tran 10n 200u 0 100n
+tran 10n 200u 0 1u
 
 * supply current, skipping 20 ns of rail charge after each 1 ns edge
 let ifast = -vsupf#branch

@@ -21,7 +21,9 @@ xmodes  sup 0 modes 0 setss tmrs tmrxs mode_switch
 .control
 set num_threads=1
 save tmrf tmrs xresf.trip_b xress.trip_b
-tran 10n 40u 0 20n
+* A step limit above about 200 ns lets the standard-mode Schmitt trip early,
+* so the limit is kept at 100 ns.
+tran 10n 40u 0 100n
 meas tran charged_fast when v(tmrf)=0.8344 rise=1
 meas tran charged_std  when v(tmrs)=0.8344 rise=1
 meas tran tripped_fast when v(xresf.trip_b)=0.66 fall=1

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save vdds vddf xstd.gate xfast.gate
-tran 2n 30u 0 20n
+tran 2n 30u 0 100n
 wrdata ontime.txt vdds vddf xstd.gate xfast.gate
 .endc
 .end

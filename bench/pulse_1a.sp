@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdds vddf xstd.gate xfast.gate xstd.detb xfast.detb
-tran 10p 140n 0 20p
+tran 10p 140n 0 500p
 wrdata pulse_1a.txt v(vdds) v(xstd.gate) v(vddf) v(xfast.gate)
 meas tran vdd_peak_std_v  max v(vdds)
 meas tran vdd_peak_fast_v max v(vddf)

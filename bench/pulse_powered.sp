@@ -47,8 +47,10 @@ set numdgt=12
 save vdd xdut.gate vsup#branch vtlp#branch vdds xstd.gate vddf xfast.gate
 
 * The second pulse is placed 1 us after the first firing ends, so a first
-* run finds the fall of each gate, and the whole run is made again.
-tran 10n 40u 0 200n
+* run finds the fall of each gate, and the whole run is made again. Both runs
+* limit the step to 1 us only, because the pulse edges and the releases set
+* their own small steps.
+tran 10n 40u 0 1u
 meas tran fall_std  when v(xstd.gate)=0.3  fall=last
 meas tran fall_fast when v(xfast.gate)=0.3 fall=last
 let second_std  = fall_std + 1u
@@ -56,7 +58,7 @@ let second_fast = fall_fast + 1u
 alterparam tq2s = $&second_std
 alterparam tq2f = $&second_fast
 reset
-tran 10n 170u 0 200n
+tran 10n 170u 0 1u
 
 meas tran vdd_peak_v max v(vdd) from=100u to=170u
 meas tran isup_after avg vsup#branch from=150u to=160u

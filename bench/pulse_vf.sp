@@ -19,7 +19,7 @@ xfast   vddf 0 vddf  railclamp
 .control
 set num_threads=1
 save vdds vddf
-tran 2p 20n 0 5p
+tran 2p 20n 0 100p
 meas tran vdd_peak_std_v  max v(vdds)
 meas tran vdd_peak_fast_v max v(vddf)
 .endc

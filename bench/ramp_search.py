@@ -25,6 +25,11 @@ LIMIT_MA        = 1.0
 STEPS           = 10
 POINTS_PER_RAMP = 50
 POINTS_PER_RUN  = 1000
+STEPS_PER_RAMP  = 20
+
+# The step limit is a twentieth of the ramp, on which the clamp fires or not,
+# but at least a thousandth of the run, so that a fast ramp does not carry
+# its short step through the whole hold.
 
 # A ramp passes while the channel current of the array stays under LIMIT_MA.
 # It is read from the unit's DC drain characteristic at the run's VDD and
@@ -50,15 +55,17 @@ FIGURES = ("isup_peak_ma",)
 # ============================================================================
 
 def timing(ramp, hold):
-    """Stop time and print step of one run."""
+    """Stop time, print step and step limit of one run."""
     stop = ramp + hold
-    return stop, min(ramp / POINTS_PER_RAMP, stop / POINTS_PER_RUN)
+    step = min(ramp / POINTS_PER_RAMP, stop / POINTS_PER_RUN)
+    limit = max(ramp / STEPS_PER_RAMP, stop / POINTS_PER_RUN)
+    return stop, step, limit
 
 
 def body(mode, ramp, name):
     setting = MODES[mode]
     instance = setting["instance"]
-    stop, step = timing(ramp, setting["hold"])
+    stop, step, limit = timing(ramp, setting["hold"])
 
     lines = [
         "* supply ramp, fixed at 1.32 V rather than the corner supply",
@@ -71,7 +78,7 @@ def body(mode, ramp, name):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save vsup#branch vdd {instance}.gate",
-        f"tran {step:.6g} {stop:.6g}",
+        f"tran {step:.6g} {stop:.6g} 0 {limit:.6g}",
         "let isup_peak_ma = vecmax(-vsup#branch)*1e3",
         "print isup_peak_ma",
         f"wrdata {name}.txt v(vdd) v({instance}.gate)",

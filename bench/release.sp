@@ -1,6 +1,6 @@
 * release: release behind a source resistance, both modes
 * ----------------------------------------------------------------------------
-* release.sp  10 ns step to 1.32 V through rsrc, run to 30 us
+* release.sp  10 ns step to 1.32 V through rsrc, run to 12 us
 * ----------------------------------------------------------------------------
 
 .include ../netlist/railclamp.spice
@@ -26,7 +26,10 @@ set numdgt=12
 save vddstd vddfast xstd.gate xfast.gate xstd.dets xfast.dets
 save xstd.xrestorer.rst xfast.xrestorer.rst xstd.xrestorer.lock xfast.xrestorer.lock xstd.detb xfast.detb
 save xstd.tmr xfast.tmr xstd.xrestorer.trip_b xfast.xrestorer.trip_b xstd.xrestorer.gpd xfast.xrestorer.gpd
-tran 2n 30u 0 20n
+* The 20 ns step limit resolves the reset pulse at the timer trip, which a
+* longer step can pass over without a truncation error. The run ends about
+* 4 us after the latest gate pull-down, 7.8 us at ss_cold.
+tran 2n 12u 0 20n
 
 * gate fall, lockout and gate pull-down of the last firing
 * The lockout and pull-down measures may fail on a clamp that stays on, so no

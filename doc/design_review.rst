@@ -77,11 +77,12 @@ R14   A second 1 A pulse inside the       High      No window. A reset pulse of 
       V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
       8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.29
                                                     gate fall over at least five detb      pulldown_undelayed against       to 1.07 us, detb lags by at most 84.8 mV,
-                                                    time constants                         release_lag_std                  and refires stay 0. The fault is caught.
+                                                    time constants                         release_lag_powered_std          and refires stay 0. The fault is caught.
 R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0134 mA
-      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0108 mA under
-      10 % glitch step                                                                     samples at ff_hot and ss_cold;   mismatch (ff_hot).
-                                                                                           second_pulse
+      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0113 mA under
+      10 % glitch step                                                                     samples at ff_hot and ss_cold;   mismatch (ff_hot), read 20 ns after the
+                                                                                           second_pulse                     step at a time point that the source
+                                                                                                                            places there.
 R16   A discharge 0.11 us before the      High      Timer hold: while detb lags VDD by a   second_pulse cases 0.11 us       Met. The pulse 0.11 us before the trip
       timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.85 to 2.14 V (tt to ss_hot). A
       and is released under 1 A                     at VSS, so the on-time counts from                                      schematic run at tt with the hold left out
@@ -101,9 +102,10 @@ R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured befor
       -40 C                                                                                (doc/stretch.rst)                thick last pull-up reaches 0.96 uA, at
                                                                                                                             3.60 V of peak_vf. No attempt was made,
                                                                                                                             and the stretch rows stay open.
-R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 180 s at ss_cold and 176 to 215 s a
-      worst timing and overruns its CPU             pass finds the trip, fall and lockout  ss_cold                          mismatch sample, in the sign-off run with
-      time                                          of each clamp, three clamps a deck                                      every core busy.
+R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 40.7 s at ss_cold and 39.7 to 57.4 s
+      worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          a mismatch sample, in the sign-off run
+      time                                          trip, fall and lockout, and each of                                     with every core busy (doc/profile.rst).
+                                                    the six cases then runs alone
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 
 2 Notes
@@ -147,7 +149,9 @@ straight from ``on_b``, as before the slow release, in the schematic and the
 drawn restorer alike. The gate then falls in a few nanoseconds, ``detb`` lags
 the recovering supply by up to 514 mV and the clamp chatters (43 refires at
 ff_hot behind 24 ohm), in a ``signoff sim`` of the release bench on the
-extracted blocks with the fault applied. release_lag_std catches it in the
-sign-off run. The release bench reads the lockout and the pull-down with
+extracted blocks with the fault applied. release_lag_powered_std, the same
+lag behind 24 ohm alone, catches it in the sign-off run (514 mV at
+ff_hot_rcmax), so the fault reruns six release runs rather than the whole
+sweep of 36. The release bench reads the lockout and the pull-down with
 measures that may fail on such a chattering clamp, so that they cannot void
 the run in which the lag is read.

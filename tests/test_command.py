@@ -92,3 +92,48 @@ def test_main_turns_an_error_into_status_one(capsys):
         raise BenchError("no run")
     assert command.main(body) == 1
     assert "no run" in capsys.readouterr().err
+
+
+# ============================================================================
+# Running ngspice
+# ============================================================================
+
+@pytest.fixture
+def fake_ngspice(monkeypatch, tmp_path):
+    """An ngspice on PATH that prints the given lines and exits with status."""
+    kit = tmp_path / "pdk" / command.KIT / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit start-up\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin")
+
+    def install(lines, status):
+        script = tools / "ngspice"
+        printed = "".join(f"echo '{line}'\n" for line in lines)
+        script.write_text(f"#!/bin/sh\n{printed}exit {status}\n")
+        script.chmod(0o755)
+    return install
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_run_names_a_time_step_too_small_whatever_the_status(fake_ngspice, tmp_path, status):
+    fake_ngspice(["No. of Data Rows : 1152",
+                  "doAnalyses: TRAN:  Timestep too small; time = 1.84768e-05",
+                  "tran simulation(s) aborted"], status)
+    with pytest.raises(BenchError, match="Timestep too small") as caught:
+        command.run("before", "* deck\n.end\n", tmp_path / "run")
+    assert ("exited with 1" in str(caught.value)) == (status == 1)
+    assert (tmp_path / "run" / "before.log").is_file()
+
+
+def test_run_without_error_lines_reports_the_status(fake_ngspice, tmp_path):
+    fake_ngspice(["segmentation fault"], 139)
+    with pytest.raises(BenchError, match=r"exited with 139, see"):
+        command.run("case", "* deck\n.end\n", tmp_path / "run")
+
+
+def test_clean_run_returns_its_output(fake_ngspice, tmp_path):
+    fake_ngspice(["vdd_peak_v = 1.85"], 0)
+    assert command.run("case", "* deck\n.end\n", tmp_path / "run") == "vdd_peak_v = 1.85\n"

@@ -113,10 +113,24 @@ def test_fast_mode_ties_mode_to_vdd():
 
 @pytest.mark.parametrize("ramp", [0.01 * US, 0.2 * US, 3 * US, 200 * US])
 def test_print_step_follows_the_ramp(ramp):
-    stop, step = ramp_search.timing(ramp, 10 * US)
+    stop, step, limit = ramp_search.timing(ramp, 10 * US)
     assert stop == pytest.approx(ramp + 10 * US)
     assert step <= ramp / ramp_search.POINTS_PER_RAMP * (1 + 1e-12)
     assert step <= stop / ramp_search.POINTS_PER_RUN * (1 + 1e-12)
+    assert limit >= step
+
+
+@pytest.mark.parametrize("ramp, hold, limit", [(0.157 * US, 3 * US, 7.85e-9),
+                                               (0.01 * US, 3 * US, 3.01e-9),
+                                               (3.9 * US, 10 * US, 195e-9),
+                                               (0.2 * US, 10 * US, 10.2e-9)])
+def test_step_limit_of_ramp_and_hold(ramp, hold, limit):
+    assert ramp_search.timing(ramp, hold)[2] == pytest.approx(limit, rel=1e-9)
+
+
+def test_deck_carries_the_step_limit():
+    text = ramp_search.body("fast", 0.157 * US, "fast_01")
+    assert "tran 3.14e-09 3.157e-06 0 7.85e-09" in text
 
 
 # ============================================================================

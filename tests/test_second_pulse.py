@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_second_pulse.py  decks, figures and reruns of second_pulse
+# test_second_pulse.py  decks, placements, figures and reruns of second_pulse
 # ----------------------------------------------------------------------------
 # No test runs ngspice. The runs are replaced by made-up printouts and tables.
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -16,23 +17,14 @@ spec.loader.exec_module(second_pulse)
 command = second_pulse.command
 
 US = 1e-6
+CASE_NAMES = ["before", "trip", "fall10", "fall50", "fall90", "lockout"]
+STOP = re.compile(r"^tran \S+ (\S+) 0 (\S+)$", re.MULTILINE)
+CLAMP = re.compile(r"^x\S* .* railclamp$", re.MULTILINE)
 
 
 # ============================================================================
 # Decks
 # ============================================================================
-
-def test_six_cases_make_two_decks_of_three():
-    groups = second_pulse.decks()
-    assert [len(group) for group in groups] == [3, 3]
-    assert [case for group in groups for case, _ in group] == \
-        ["before", "trip", "fall10", "fall50", "fall90", "lockout"]
-
-
-def test_a_seventh_case_gets_a_deck_of_its_own():
-    cases = second_pulse.CASES + (("late", "trip + 1u"),)
-    assert [len(group) for group in second_pulse.decks(cases)] == [3, 3, 1]
-
 
 def test_pulse_points_rise_in_time():
     points = second_pulse.tlp_points("1e-05").split()
@@ -43,29 +35,63 @@ def test_pulse_points_rise_in_time():
 
 
 def test_each_edge_starts_and_ends_softly():
-    levels = second_pulse.tlp_points("t2_1").split()[1::2]
+    levels = second_pulse.tlp_points("1.8e-05").split()[1::2]
     assert levels == ["{vdd}", "{vdd+0.01}", "{vdd+52.49}", "{vdd+52.5}",
                       "{vdd+52.5}", "{vdd+52.49}", "{vdd+0.01}", "{vdd}"]
 
 
-@pytest.mark.parametrize("mode, mode_node", [("std", "mode2"), ("fast", "vdd2")])
+@pytest.mark.parametrize("mode, mode_node", [("std", "mode"), ("fast", "vdd")])
 def test_mode_pin_open_or_on_vdd(mode, mode_node):
-    text = second_pulse.body(second_pulse.CASES[:3], mode)
-    assert f"x2     vdd2 0 {mode_node} railclamp" in text
+    case = second_pulse.case_body(mode, "trip", 19 * US, 25 * US)
+    for text in (second_pulse.first_body(mode), case):
+        assert f"xclamp vdd 0 {mode_node} railclamp" in text
+        assert len(CLAMP.findall(text)) == 1
 
 
-def test_every_clamp_gets_its_own_second_pulse():
-    text = second_pulse.body(second_pulse.CASES[3:], "fast")
-    assert text.count(" railclamp") == 3
-    for index in (1, 2, 3):
-        assert f"alterparam t2_{index} = $&t2_{index}" in text
-    assert ".param t2_1=1m t2_2=1m t2_3=1m" in text
+def test_first_pass_has_one_pulse_and_the_case_two():
+    first = second_pulse.first_body("std")
+    case = second_pulse.case_body("std", "fall50", 18.75 * US, 25 * US)
+    assert first.count("{vdd+52.5}") == 2
+    assert case.count("{vdd+52.5}") == 4
+    assert "{1.875e-05+1e-08} {vdd+52.5}" in case
+    assert "{1.875e-05+1.2e-07} {vdd})" in case
+
+
+def test_runs_end_where_told():
+    first = second_pulse.first_body("fast")
+    case = second_pulse.case_body("fast", "fall90", 18.9 * US, 25.3 * US)
+    assert float(STOP.search(first).group(1)) == pytest.approx(22 * US)
+    assert float(STOP.search(case).group(1)) == pytest.approx(25.3 * US)
+    for text in (first, case):
+        assert float(STOP.search(text).group(2)) == second_pulse.MAX_STEP
+
+
+def test_case_writes_its_own_table():
+    text = second_pulse.case_body("std", "fall10", 18.6 * US, 25 * US)
+    assert "wrdata fall10.txt vdd xclamp.gate" in text
 
 
 def test_fallback_option_comes_first():
-    text = second_pulse.body(second_pulse.CASES[:3], "std", ".option maxord=1")
+    text = second_pulse.case_body("std", "trip", 19 * US, 25 * US, ".option maxord=1")
     assert text.splitlines()[0] == ".option maxord=1"
-    assert ".option" not in second_pulse.body(second_pulse.CASES[:3], "std")
+    assert ".option" not in second_pulse.first_body("std")
+
+
+# ============================================================================
+# Placements
+# ============================================================================
+
+RELEASE = {"trip": 20 * US, "fall": 20.4 * US, "lock": 20.2 * US}
+
+
+def test_six_placements_from_trip_fall_and_lock():
+    times = {case: second_pulse.placement(RELEASE, span, share, offset)
+             for case, span, share, offset in second_pulse.CASES}
+    assert list(times) == CASE_NAMES
+    expected = {"before": 19.89, "trip": 20.0, "fall10": 20.04, "fall50": 20.2,
+                "fall90": 20.36, "lockout": 20.1}
+    for case, value in expected.items():
+        assert times[case] == pytest.approx(value * US, abs=1e-13)
 
 
 # ============================================================================
@@ -98,44 +124,45 @@ def test_worst_case_does_not_depend_on_order():
 # Runs with made-up ngspice
 # ============================================================================
 
-def printout(count):
-    lines = []
-    for index in range(1, count + 1):
-        lines += [f"trip_{index}_us = 2.0", f"fall_{index}_us = 0.4",
-                  f"lockout_{index}_us = 0.1", f"place_{index}_us = {0.1 * index}",
-                  f"vdd_peak_{index}_v        =  {1.8 + 0.1 * index} at= 3.1e-05"]
-    return "\n".join(lines) + "\n"
+# first pass: trip 2.5 us after the first pulse, fall 0.4 us and lockout
+# 0.2 us after the trip
+FIRST_PRINTOUT = ("trip_us = 2.500000000000e+00\nfall_us = 4.000000000000e-01\n"
+                  "lockout_us = 2.000000000000e-01\n")
+PEAKS = {"before": 1.85, "trip": 1.86, "fall10": 1.87, "fall50": 1.95, "fall90": 2.3,
+         "lockout": 2.1}
 
 
-def write_table(folder, second_firing):
-    """Three clamps that fire at 16 us; the listed ones fire again at 19 us."""
+def write_table(path, second_firing):
+    """One clamp that fires at 16 us, and again at 19 us when told."""
     times = [0.0, 15.9, 16.0, 17.0, 18.0, 19.0, 20.0, 21.0]
-    names = ["time"] + [name for index in (1, 2, 3) for name in (f"vdd{index}", f"x{index}.gate")]
-    rows = [" ".join(names)]
+    rows = ["time vdd xclamp.gate"]
     for time in times:
-        row = [f"{time * US:.6e}"]
-        for index in (1, 2, 3):
-            firing = 16.0 <= time <= 17.0 or (index in second_firing and 19.0 <= time <= 20.0)
-            row += ["1.2", "1.2" if firing else "0"]
-        rows.append(" ".join(row))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "second_pulse.txt").write_text("\n".join(rows) + "\n")
+        firing = 16.0 <= time <= 17.0 or (second_firing and 19.0 <= time <= 20.0)
+        rows.append(f"{time * US:.6e} 1.2 {'1.2' if firing else '0'}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 class FakeRun:
-    """command.run in place of ngspice, failing the first calls as told."""
+    """command.run in place of ngspice, failing the runs named in failures
+    with their messages, one at a time."""
 
-    def __init__(self, failures=(), second_firing=()):
-        self.failures = list(failures)
+    def __init__(self, failures=None, second_firing=()):
+        self.failures = {name: list(messages) for name, messages in (failures or {}).items()}
         self.second_firing = second_firing
-        self.decks = []
+        self.runs = []
 
     def __call__(self, name, text, folder):
-        self.decks.append(text)
-        if self.failures:
-            raise command.BenchError(self.failures.pop(0))
-        write_table(Path(folder), self.second_firing)
-        return printout(3)
+        self.runs.append((name, text))
+        if self.failures.get(name):
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / f"{name}.log").write_text(f"{STOPPED}\n")
+            raise command.BenchError(self.failures[name].pop(0))
+        if name == "first":
+            return FIRST_PRINTOUT
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_table(folder / f"{name}.txt", name in self.second_firing)
+        return f"vdd_peak_v          =  {PEAKS[name]} at= 1.9e-05\n"
 
 
 @pytest.fixture
@@ -147,44 +174,107 @@ def setting(tmp_path):
     return {"dir": tmp_path, "header": header, "netlist": netlist}
 
 
-def test_firings_counted_per_clamp(monkeypatch, setting):
-    fake = FakeRun(second_firing=(2,))
+def test_one_first_pass_then_one_run_a_case(monkeypatch, setting):
+    fake = FakeRun()
     monkeypatch.setattr(command, "run", fake)
-    result = second_pulse.simulate("std", second_pulse.CASES[:3], 1, setting)
-    assert [result[name]["firings"] for name in ("before", "trip", "fall10")] == [1, 2, 1]
-    assert result["fall10"]["vdd_peak_v"] == pytest.approx(2.1)
-    assert result["trip"]["place"] == pytest.approx(0.2)
+    result = second_pulse.simulate("std", setting)
+    assert [name for name, _ in fake.runs] == ["first"] + CASE_NAMES
+    assert list(result) == CASE_NAMES
+    assert all(len(CLAMP.findall(text)) == 1 for _, text in fake.runs)
 
 
-def test_time_step_stop_runs_again_with_first_order(monkeypatch, setting):
-    fake = FakeRun(failures=["std_1: doAnalyses: TRAN:  Timestep too small; time = 3e-05"])
+def test_cases_placed_from_the_first_pass(monkeypatch, setting):
+    fake = FakeRun()
     monkeypatch.setattr(command, "run", fake)
-    second_pulse.simulate("std", second_pulse.CASES[:3], 1, setting)
-    assert len(fake.decks) == 2
-    assert ".option maxord=1" not in fake.decks[0]
-    assert ".option maxord=1" in fake.decks[1]
+    result = second_pulse.simulate("fast", setting)
+    places = {name: result[name]["place"] for name in CASE_NAMES}
+    assert places == pytest.approx({"before": -0.11, "trip": 0.0, "fall10": 0.04,
+                                     "fall50": 0.2, "fall90": 0.36, "lockout": 0.1}, abs=1e-9)
+    texts = dict(fake.runs)
+    assert "{1.886e-05+1e-08} {vdd+52.5}" in texts["fall90"]
+    # 1.6 on-times of 2.5 us and 3 us past the second pulse
+    assert float(STOP.search(texts["fall90"]).group(1)) == pytest.approx(25.86 * US)
+    assert result["trip"]["trip"] == pytest.approx(2.5)
+    assert result["trip"]["fall"] == pytest.approx(0.4)
+    assert result["trip"]["lockout"] == pytest.approx(0.2)
+
+
+def test_peaks_and_firings_of_each_case(monkeypatch, setting):
+    monkeypatch.setattr(command, "run", FakeRun(second_firing=("fall50", "fall90")))
+    result = second_pulse.simulate("std", setting)
+    assert [result[name]["firings"] for name in CASE_NAMES] == [1, 1, 1, 2, 2, 1]
+    assert {name: result[name]["vdd_peak_v"] for name in CASE_NAMES} == PEAKS
+    figures = second_pulse.gathered("std", result)
+    assert figures["sweep_vdd_peak_std_v"] == 2.3
+    assert figures["sweep_firings_std"] == 2
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 3e-05"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("first", f"first: {STOPPED}, see first.log"),
+    ("fall90", f"fall90: ngspice exited with 1 ({STOPPED}), see fall90.log"),
+])
+def test_time_step_stop_runs_that_deck_again_with_first_order(monkeypatch, capsys, setting,
+                                                             name, message):
+    fake = FakeRun(failures={name: [message]})
+    monkeypatch.setattr(command, "run", fake)
+    second_pulse.simulate("std", setting)
+    note = capsys.readouterr().err
+    assert "first-order gear" in note
+    assert "Timestep too small" not in note
+    assert (setting["dir"] / "std" / f"{name}.second_order.log").read_text() == f"{STOPPED}\n"
+    names = [run for run, _ in fake.runs]
+    assert len(names) == 8
+    assert names.count(name) == 2
+    again = [text for run, text in fake.runs if run == name]
+    assert ".option maxord=1" not in again[0]
+    assert ".option maxord=1" in again[1]
+    assert sum(".option maxord=1" in text for _, text in fake.runs) == 1
 
 
 def test_second_stop_fails(monkeypatch, setting):
-    stop = "std_1: doAnalyses: TRAN:  Timestep too small; time = 3e-05"
-    monkeypatch.setattr(command, "run", FakeRun(failures=[stop, stop]))
+    stop = f"trip: {STOPPED}"
+    monkeypatch.setattr(command, "run", FakeRun(failures={"trip": [stop, stop]}))
     with pytest.raises(command.BenchError, match="Timestep too small"):
-        second_pulse.simulate("std", second_pulse.CASES[:3], 1, setting)
+        second_pulse.simulate("std", setting)
 
 
 def test_other_errors_are_not_run_again(monkeypatch, setting):
-    fake = FakeRun(failures=["std_1: ngspice exited with 1"])
+    fake = FakeRun(failures={"fall10": ["fall10: ngspice exited with 1"]})
     monkeypatch.setattr(command, "run", fake)
     with pytest.raises(command.BenchError, match="exited with 1"):
-        second_pulse.simulate("std", second_pulse.CASES[:3], 1, setting)
-    assert len(fake.decks) == 1
+        second_pulse.simulate("std", setting)
+    assert [name for name, _ in fake.runs].count("fall10") == 1
 
 
-def test_missing_printout_fails(monkeypatch, setting):
-    def garbled(name, text, folder):
-        write_table(Path(folder), ())
-        return printout(3).replace("fall_2_us = 0.4", "fall_2_us = nonsense")
+@pytest.mark.parametrize("broken, message", [
+    (("fall_us = 4.000000000000e-01", "fall_us = nonsense"), "not a number"),
+    (("lockout_us = 2.000000000000e-01\n", ""), "missing lockout_us"),
+])
+def test_garbled_or_short_first_pass_fails(monkeypatch, setting, broken, message):
+    fake = FakeRun()
 
-    monkeypatch.setattr(command, "run", garbled)
-    with pytest.raises(command.BenchError, match="not a number"):
-        second_pulse.simulate("std", second_pulse.CASES[:3], 1, setting)
+    def run(name, text, folder):
+        if name == "first":
+            return FIRST_PRINTOUT.replace(*broken)
+        return fake(name, text, folder)
+
+    monkeypatch.setattr(command, "run", run)
+    with pytest.raises(command.BenchError, match=message):
+        second_pulse.simulate("std", setting)
+
+
+def test_case_without_its_table_fails(monkeypatch, setting):
+    fake = FakeRun()
+
+    def run(name, text, folder):
+        stdout = fake(name, text, folder)
+        if name == "fall50":
+            (Path(folder) / "fall50.txt").unlink()
+        return stdout
+
+    monkeypatch.setattr(command, "run", run)
+    with pytest.raises(command.BenchError, match="no such table"):
+        second_pulse.simulate("std", setting)

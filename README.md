@@ -72,71 +72,75 @@ from `refires_ontime_fast` down are the project's own, and rows with rsrc sweep
 the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
-(doc/crossings.rst). The bench second_pulse took 180 s of CPU time at ss_cold
-(176 to 215 s for each of its mismatch samples) in that run, with every core
-busy; it runs two decks of three clamps a mode, each twice.
+(doc/crossings.rst). The bench second_pulse runs one clamp a run, a first
+pass a mode and then each of its six cases alone. It took 40.7 s of CPU time
+at ss_cold and 39.7 to 57.4 s for each of its mismatch samples there in that
+run, with every core busy. Samples 4 and 8 at ss_cold each had one case run
+again with first-order gear after a time step too small.
 
-| Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status        |
-|-----------------------------------|----------|------|----------|-----------------------|-----------|---------------|
-| idd_typ_std                       | <= 200   | nA   | 10.9     | tt                    | extracted | met           |
-| idd_typ_fast                      | <= 200   | nA   | 10.3     | tt                    | extracted | met           |
-| idd_hot_std                       | <= 5000  | nA   | 2420     | ff_hot_rcmax          | extracted | met           |
-| idd_hot_fast                      | <= 5000  | nA   | 2410     | ff_hot_rcmax          | extracted | met           |
-| idd_hot_std_stretch               | <= 1000  | nA   | 2420     | ff_hot_rcmax          | extracted | stretch unmet |
-| idd_hot_fast_stretch              | <= 1000  | nA   | 2410     | ff_hot_rcmax          | extracted | stretch unmet |
-| peak_1a_std                       | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
-| peak_1a_fast                      | <= 2.8   | V    | 2.16     | ss_hot                | extracted | met           |
-| peak_vf_std                       | <= 3.3   | V    | 3.56     | ss_hot                | extracted | stretch unmet |
-| peak_vf_fast                      | <= 3.3   | V    | 3.56     | ss_hot                | extracted | stretch unmet |
-| ontime_fast                       | 0.3 to 3 | us   | 0.785    | ff_hot                | extracted | met           |
-| ontime_std                        | 1 to 10  | us   | 1.95     | ff_hot                | extracted | met           |
-| ramp_fast                         | <= 1     | mA   | 0.115    | ss_cold               | extracted | met           |
-| ramp_fast_mismatch                | <= 1     | mA   | 0.0887   | tt sample 6           | extracted | met           |
-| function_tt                       | <= 2.8   | V    | 2.47     | tt                    | extracted | met           |
-| release_tt                        | <= 0.2   | uA   | 0.0109   | tt                    | extracted | met           |
-| function                          | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
-| release                           | <= 5     | uA   | 2.42     | ff_hot_rcmax          | extracted | met           |
-| startup_std                       | <= 100   | mV   | 93.6     | ss_cold               | extracted | met           |
-| startup_fast                      | <= 100   | mV   | 93.6     | ss_cold               | extracted | met           |
-| model_peak_1a                     | <= 10    | %    | 2.49     | tt                    | model     | met           |
-| refires_ontime_fast               | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_ontime_std                | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_powered                   | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_std               | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_fast              | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_std_mismatch      | <= 0     |      | 0        | every run             | extracted | met           |
-| refires_release_fast_mismatch     | <= 0     |      | 0        | every run             | extracted | met           |
-| release_lag_std                   | <= 150   | mV   | 84.8     | ss_cold rsrc=24       | extracted | met           |
-| release_lag_fast                  | <= 150   | mV   | 84.7     | ss_cold rsrc=24       | extracted | met           |
-| gate_fall_std                     | >= 0.29  | us   | 0.783    | ss_cold rsrc=24       | extracted | met           |
-| gate_fall_fast                    | >= 0.29  | us   | 0.780    | ss_cold rsrc=24       | extracted | met           |
-| gate_hold_std                     | <= 0.1   | V    | 0.00651  | ss_cold rsrc=24       | extracted | met           |
-| gate_hold_fast                    | <= 0.1   | V    | 0.00644  | ss_cold rsrc=24       | extracted | met           |
-| second_pulse_std                  | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
-| second_pulse_fast                 | <= 2.8   | V    | 2.54     | sf_hot                | extracted | met           |
-| pulse_sweep_std                   | <= 2.8   | V    | 2.33     | sf_hot                | extracted | met           |
-| pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met           |
-| pulse_sweep_fast                  | <= 2.8   | V    | 2.44     | ff_hot                | extracted | met           |
-| pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met           |
-| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.25     | ff_hot_rcmax sample 4 | extracted | met           |
-| pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met           |
-| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.45     | ff_hot_rcmax sample 9 | extracted | met           |
-| pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run             | extracted | met           |
-| on_peak                           | <= 100   | mV   | 42.8     | ss_cold               | extracted | met           |
-| glitch_step_fast                  | <= 1     | mA   | 0.0133   | ff_hot_rcmax          | extracted | met           |
-| glitch_step_std                   | <= 1     | mA   | 0.0134   | ff_hot_rcmax          | extracted | met           |
-| glitch_step_fast_mismatch         | <= 1     | mA   | 0.0105   | ff_hot sample 3       | extracted | met           |
-| glitch_step_std_mismatch          | <= 1     | mA   | 0.0108   | ff_hot sample 13      | extracted | met           |
-| glitch_brown_fast                 | <= 1     | mA   | 0.0708   | ss_cold               | extracted | met           |
-| glitch_brown_std                  | <= 1     | mA   | 0.00597  | ff_hot_rcmax          | extracted | met           |
-| glitch_mode_up                    | <= 1     | mA   | 0.0214   | ff_hot                | extracted | met           |
-| glitch_mode_down                  | <= 1     | mA   | 0.101    | ff_hot                | extracted | met           |
-| glitch_mode_release               | <= 1     | mA   | 4.44e-05 | ss_cold               | extracted | met           |
-| model_leak                        | <= 25    | %    | 3.38     | ss_hot                | model     | met           |
-| model_peak_std                    | <= 2.8   | V    | 2.19     | ss_hot                | model     | met           |
-| model_peak_fast                   | <= 2.8   | V    | 2.19     | ss_hot                | model     | met           |
-| ramp_std                          | <= 20    | us   | 3.89     | ff_hot_rcmax          | extracted | met           |
-| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met           |
+| Row                               | Limit    | Unit | Worst    | Corner                 | Source    | Status        |
+|-----------------------------------|----------|------|----------|------------------------|-----------|---------------|
+| idd_typ_std                       | <= 200   | nA   | 10.9     | tt                     | extracted | met           |
+| idd_typ_fast                      | <= 200   | nA   | 10.3     | tt                     | extracted | met           |
+| idd_hot_std                       | <= 5000  | nA   | 2420     | ff_hot_rcmax           | extracted | met           |
+| idd_hot_fast                      | <= 5000  | nA   | 2410     | ff_hot_rcmax           | extracted | met           |
+| idd_hot_std_stretch               | <= 1000  | nA   | 2420     | ff_hot_rcmax           | extracted | stretch unmet |
+| idd_hot_fast_stretch              | <= 1000  | nA   | 2410     | ff_hot_rcmax           | extracted | stretch unmet |
+| peak_1a_std                       | <= 2.8   | V    | 2.16     | ss_hot                 | extracted | met           |
+| peak_1a_fast                      | <= 2.8   | V    | 2.16     | ss_hot                 | extracted | met           |
+| peak_vf_std                       | <= 3.3   | V    | 3.56     | ss_hot                 | extracted | stretch unmet |
+| peak_vf_fast                      | <= 3.3   | V    | 3.56     | ss_hot                 | extracted | stretch unmet |
+| ontime_fast                       | 0.3 to 3 | us   | 0.784    | ff_hot                 | extracted | met           |
+| ontime_std                        | 1 to 10  | us   | 1.95     | ff_hot                 | extracted | met           |
+| ramp_fast                         | <= 1     | mA   | 0.115    | ss_cold                | extracted | met           |
+| ramp_fast_mismatch                | <= 1     | mA   | 0.0887   | tt sample 6            | extracted | met           |
+| function_tt                       | <= 2.8   | V    | 2.47     | tt                     | extracted | met           |
+| release_tt                        | <= 0.2   | uA   | 0.0109   | tt                     | extracted | met           |
+| function                          | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
+| release                           | <= 5     | uA   | 2.42     | ff_hot_rcmax           | extracted | met           |
+| startup_std                       | <= 100   | mV   | 93.6     | ss_cold                | extracted | met           |
+| startup_fast                      | <= 100   | mV   | 93.6     | ss_cold                | extracted | met           |
+| model_peak_1a                     | <= 10    | %    | 2.49     | tt                     | model     | met           |
+| refires_ontime_fast               | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_ontime_std                | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_powered                   | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_release_std               | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_release_fast              | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_release_std_mismatch      | <= 0     |      | 0        | every run              | extracted | met           |
+| refires_release_fast_mismatch     | <= 0     |      | 0        | every run              | extracted | met           |
+| release_lag_std                   | <= 150   | mV   | 84.8     | ss_cold rsrc=24        | extracted | met           |
+| release_lag_fast                  | <= 150   | mV   | 84.7     | ss_cold rsrc=24        | extracted | met           |
+| release_lag_powered_std           | <= 150   | mV   | 84.8     | ss_cold rsrc=24        | extracted | met           |
+| release_lag_powered_fast          | <= 150   | mV   | 84.7     | ss_cold rsrc=24        | extracted | met           |
+| gate_fall_std                     | >= 0.29  | us   | 0.783    | ss_cold rsrc=24        | extracted | met           |
+| gate_fall_fast                    | >= 0.29  | us   | 0.780    | ss_cold rsrc=24        | extracted | met           |
+| gate_hold_std                     | <= 0.1   | V    | 0.00651  | ss_cold rsrc=24        | extracted | met           |
+| gate_hold_fast                    | <= 0.1   | V    | 0.00644  | ss_cold rsrc=24        | extracted | met           |
+| second_pulse_std                  | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
+| second_pulse_fast                 | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
+| pulse_sweep_std                   | <= 2.8   | V    | 2.33     | sf_hot                 | extracted | met           |
+| pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run              | extracted | met           |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.44     | ff_hot                 | extracted | met           |
+| pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run              | extracted | met           |
+| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.25     | ff_hot_rcmax sample 10 | extracted | met           |
+| pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run              | extracted | met           |
+| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.45     | ff_hot_rcmax sample 5  | extracted | met           |
+| pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run              | extracted | met           |
+| on_peak                           | <= 100   | mV   | 42.8     | ss_cold                | extracted | met           |
+| glitch_step_fast                  | <= 1     | mA   | 0.0133   | ff_hot_rcmax           | extracted | met           |
+| glitch_step_std                   | <= 1     | mA   | 0.0134   | ff_hot_rcmax           | extracted | met           |
+| glitch_step_fast_mismatch         | <= 1     | mA   | 0.0110   | ff_hot sample 9        | extracted | met           |
+| glitch_step_std_mismatch          | <= 1     | mA   | 0.0113   | ff_hot sample 17       | extracted | met           |
+| glitch_brown_fast                 | <= 1     | mA   | 0.0708   | ss_cold                | extracted | met           |
+| glitch_brown_std                  | <= 1     | mA   | 0.00597  | ff_hot_rcmax           | extracted | met           |
+| glitch_mode_up                    | <= 1     | mA   | 0.0214   | ff_hot                 | extracted | met           |
+| glitch_mode_down                  | <= 1     | mA   | 0.101    | ff_hot                 | extracted | met           |
+| glitch_mode_release               | <= 1     | mA   | 4.44e-05 | ss_cold                | extracted | met           |
+| model_leak                        | <= 25    | %    | 3.38     | ss_hot                 | model     | met           |
+| model_peak_std                    | <= 2.8   | V    | 2.19     | ss_hot                 | model     | met           |
+| model_peak_fast                   | <= 2.8   | V    | 2.19     | ss_hot                 | model     | met           |
+| ramp_std                          | <= 20    | us   | 3.89     | ff_hot_rcmax           | extracted | met           |
+| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax           | extracted | met           |
 
 Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
 kind analog, with zero DRC errors, an LVS match and one row on the block alone
@@ -159,8 +163,10 @@ any of them.
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
-- `make sim` draws and extracts the five blocks, runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included), prints the rows it judges, and fails if a bench fails or a row is missed.
+- `make sim` creates a Python virtual environment in build/venv and installs requirements.txt into it, draws and extracts the five blocks, then runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included) in one call of `signoff sim`, so that the benches share the cores. It prints the rows it judges, and fails if a bench fails or a row is missed or left without a figure.
 - `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
+
+The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment.
 
 After `make test`, `make datasheet` writes the datasheet's tables (doc/generated/) and plots (doc/plots/) from that run.
 
@@ -176,6 +182,7 @@ The other targets are listed in the next table.
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
 | make turn-on      | standby leakage and peak_vf of each candidate turn-on path of the array gate, bench turn_on of signoff/char.toml (doc/stretch.rst) |
+| make profile      | run time of every simulation and tool run of the last make sim and make test, by configuration and bench, by scripts/cpu_profile.py (doc/profile.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
 ngspice, Magic, the klayout Python module and the IHP SG13G2 PDK under
@@ -203,3 +210,4 @@ each ngspice run on one thread.
 | doc/crossings.rst       | the whole clamp at the crossings of the ranges |
 | doc/device_choice.rst   | oxide and length of the array, driver and boost |
 | doc/set_trip.rst        | set trip point of the latch against VDD |
+| doc/profile.rst         | run time of the whole check by configuration and bench, and the step limits of the benches |
