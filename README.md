@@ -166,7 +166,7 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 - `make sim` creates a Python virtual environment in build/venv and installs requirements.txt into it, draws and extracts the five blocks, then runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included) in one call of `signoff sim`, so that the benches share the cores. It prints the rows it judges, and fails if a bench fails or a row is missed or left without a figure.
 - `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
 
-The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment.
+The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment. In a fresh clone of e5f4722, `make setup` and then `make sim` with `PYTHON=/usr/bin/python3` (Python 3.13), no PYTHON_EXE and no other Python on PATH passed, `make sim` in 50 s.
 
 After `make test`, `make datasheet` writes the datasheet's tables (doc/generated/) and plots (doc/plots/) from that run.
 
@@ -193,11 +193,12 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone with an empty HOME, passed
-in 34 min 28 s on 8 cores, with `make sim` first and then `make test`, in
-which the whole-clamp sign-off took 18 min 5 s for its rows and 8 min 43 s
-for its planted faults. In it second_pulse took 146 s of CPU time at ss_cold,
-each ngspice run on one thread.
+The last whole run of `.ci/run`, in a fresh clone of e5f4722 with an empty
+HOME, passed in 574 s (9 min 34 s) on 8 cores, with `make sim` first and then
+`make test`, in which the whole-clamp sign-off took 394 s for its rows and
+69 s for its planted faults. The processor time of every process that it ran
+was 3547 s, each ngspice run on one thread. doc/profile.rst gives that time by
+configuration and bench, from `make profile`, which .ci/run prints at its end.
 
 ## Documents
 
