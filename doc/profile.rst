@@ -161,14 +161,16 @@ second die, gave that die's old figures within 0.2 mV and 0.11 %.
 
 The supply-step figures of glitch are the largest supply current from 20 ns
 after each 1 ns step, skipping the charge of the rail, on a current that falls
-about 8 % every 2 ns there. The measure took the first time point after
-110.02 us, wherever the step happened to land. Flat PWL corners at 110.02 and
-130.02 us now put a time point where the windows open (doc/failures.rst,
-entry 25). With them, the step figures at ff_hot are equal to five digits for
-limits of 100 ns and 1 us (0.010422 and 0.010534 mA). Against the old
-figures they are 8 to 11 % higher at 18 of the 20 mismatch samples at ff_hot,
-and 0.2 to 1.2 % higher at samples 3 and 13, whose steps fell close to the
-window's start.
+about 8 % every 2 ns there. The measure took the first time point after 110.02
+us, wherever the step happened to land. Flat PWL corners at 110.02 and 130.02
+us now put a time point where the windows open (doc/failures.rst, entry 25).
+With them, the step figures at ff_hot are equal to five digits for limits of
+100 ns and 1 us (0.010422 and 0.010534 mA). Against the old figures they are 8
+to 11 % higher at 18 of the 20 mismatch samples at ff_hot, and 0.2 to 1.2 %
+higher at samples 3 and 13, whose steps fell close to the window's start. At
+ff_hot_rcmax, where the step rows are tightest, the sign-off run of this
+revision reads 0.0133258 mA (fast mode) and 0.0134445 mA (standard mode)
+against 0.0132874 and 0.0134062 mA before, 0.29 % higher.
 
 3 Figures before and after
 ==========================
