@@ -16,6 +16,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from datasheet import rst_table                          # noqa: E402
+
 MARK = ".signoff"
 COMMAND = ".cmd"
 
@@ -102,11 +106,7 @@ def table(rows, total):
     lines = [(name, group, str(count), f"{seconds:.0f}", f"{seconds / count:.1f}",
               f"{100 * seconds / total:.1f} %") for name, group, count, seconds in rows]
     lines.append(("all", "", str(sum(row[2] for row in rows)), f"{total:.0f}", "", "100 %"))
-    widths = [max(len(line[column]) for line in [header] + lines) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(word.ljust(width) for word, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(word.ljust(width) for word, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(text + [rule])
+    return rst_table(header, lines).rstrip("\n")
 
 
 def main(argv=None):
