@@ -10,7 +10,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on profile clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on leakage profile clean
 
 all: netlists
 
@@ -136,6 +136,12 @@ char: setup layout
 turn-on: netlists layout
 	signoff sim signoff/char.toml turn_on --corner ff_hot_rcmax,ss_hot -j 1 --out build/turn_on
 	$(PY) char/turn_on.py gather build/turn_on
+
+# Settled supply current of each block in both modes, on the extracted blocks,
+# as an RST table beside the standby budget
+leakage: netlists layout
+	signoff sim signoff/char.toml leakage --corner ff_hot_rcmax,tt -j 1 --out build/leakage
+	$(PY) char/leakage.py gather build/leakage
 
 set-trip: netlists layout
 	signoff sim signoff/char.toml set_trip --corner ff_hot,ff_hot_rcmax -j 1 --out build/set_trip

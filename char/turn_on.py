@@ -65,8 +65,9 @@ def fields_of(line):
     return COMMENT.split(line, maxsplit=1)[0].split()
 
 
-def driver_span(lines, where):
-    """First and last line index of the driver subcircuit."""
+def driver_span(lines, where, name=DRIVER):
+    """First and last line index of the driver subcircuit, or of another
+    subcircuit by name."""
     spans = []
     start = None
     for index, line in enumerate(lines):
@@ -74,29 +75,30 @@ def driver_span(lines, where):
         if not fields:
             continue
         if fields[0] == ".subckt" and start is not None:
-            raise TurnOnError(f"{where}: {DRIVER} is not closed")
-        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == DRIVER:
+            raise TurnOnError(f"{where}: {name} is not closed")
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
             start = index
         elif fields[0] == ".ends" and start is not None:
-            if fields[1:2] not in ([], [DRIVER]):
-                raise TurnOnError(f"{where}: {DRIVER} closed by {line.strip()!r}")
+            if fields[1:2] not in ([], [name]):
+                raise TurnOnError(f"{where}: {name} closed by {line.strip()!r}")
             spans.append((start, index))
             start = None
     if start is not None:
-        raise TurnOnError(f"{where}: {DRIVER} is not closed")
+        raise TurnOnError(f"{where}: {name} is not closed")
     if len(spans) != 1:
-        raise TurnOnError(f"{where}: expected one subcircuit {DRIVER}, "
+        raise TurnOnError(f"{where}: expected one subcircuit {name}, "
                           f"found {len(spans)}")
     return spans[0]
 
 
-def driver_ports(line, where):
-    """Port names of the driver, in the netlist's own spelling."""
+def driver_ports(line, where, name=DRIVER, names=PORTS):
+    """Port names of the driver, or of another subcircuit, in the netlist's
+    own spelling."""
     ports = fields_of(line)[2:]
-    if [port.lower() for port in ports] != list(PORTS):
-        raise TurnOnError(f"{where}: {DRIVER} ports are {' '.join(ports)}, "
-                          f"not {' '.join(PORTS)}")
-    return dict(zip(PORTS, ports))
+    if [port.lower() for port in ports] != list(names):
+        raise TurnOnError(f"{where}: {name} ports are {' '.join(ports)}, "
+                          f"not {' '.join(names)}")
+    return dict(zip(names, ports))
 
 
 def group_lines(lines, where):

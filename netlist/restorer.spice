@@ -76,6 +76,7 @@ xmlp4   lock_b lock   VDD    VDD sg13_lv_pmos w=0.15u l=1u      ; weak, so the s
 xmln3   lock_b rst    VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmln4   lock_b lock   VSS    VSS sg13_lv_nmos w=0.3u  l=0.13u
 xmhold  sets   lock   VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; far stronger than the dets gate
+xmgate  sets   gate   VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; also while the array conducts, as the supply recovers
 xcplk   lock   VSS           cap_cmim w=3.6u  l=3.6u    ; 20 fF, powers up with the lockout off
 xcplkb  VDD    lock_b        cap_cmim w=3.6u  l=3.6u    ; 20 fF, and slows the flip, which also stopped ngspice
 
@@ -83,10 +84,12 @@ xcplkb  VDD    lock_b        cap_cmim w=3.6u  l=3.6u    ; 20 fF, and slows the f
 * dly is charged at once while the keeper is set and decays through the
 * resistor after the reset, so the pull-down starts at power-up with dly low.
 xmdp    dly    on_b   VDD    VDD sg13_lv_pmos w=1u    l=0.13u
-xrdly   dly    dlyr   VSS    rhigh    w=0.5u  l=250u    ; 810 kohm, same material as the edge RC
+xrdly   dly    dlyr   VSS    rhigh    w=0.5u  l=250u    ; 810 kohm, same material as the fall resistor
 xmdn    dlyr   on_b   VSS    VSS sg13_lv_nmos w=0.5u  l=0.13u   ; no current through the resistor while set
-xcdly0  dly    VSS           cap_cmim w=25.8u l=25.8u   ; 2 pF in two parts
+xcdly0  dly    VSS           cap_cmim w=25.8u l=25.8u   ; 4 pF in four parts, longer than the slow fall with the coupling
 xcdly1  dly    VSS           cap_cmim w=25.8u l=25.8u
+xcdly2  dly    VSS           cap_cmim w=25.8u l=25.8u
+xcdly3  dly    VSS           cap_cmim w=25.8u l=25.8u
 xmgp1   gn1    dly    VDD    VDD sg13_lv_pmos w=1u    l=0.13u   ; strong, so gpd follows VDD at power-up
 xmgp2   gpd    on     gn1    VDD sg13_lv_pmos w=1u    l=0.13u
 xmgn1   gpd    dly    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; low trip, because dly only reaches the on-state supply

@@ -182,6 +182,7 @@ The other targets are listed in the next table.
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
 | make turn-on      | standby leakage and peak_vf of each candidate turn-on path of the array gate, bench turn_on of signoff/char.toml (doc/stretch.rst) |
+| make leakage      | settled supply current of each block in both modes at ff_hot_rcmax and tt beside the standby budget, bench leakage of signoff/char.toml |
 | make profile      | run time of every simulation and tool run of the last make sim and make test, by configuration and bench, by scripts/cpu_profile.py (doc/profile.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
