@@ -48,6 +48,7 @@ set transistors {
     mln3     n     0.3   0.13  1   lock_b  rst     VSS
     mln4     n     0.3   0.13  1   lock_b  lock    VSS
     mhold    n     2     0.13  1   sets    lock    VSS
+    mgate    n     2     0.13  1   sets    gate    VSS
     mdp      p     1     0.13  1   dly     on_b    VDD
     mdn      n     0.5   0.13  1   dlyr    on_b    VSS
     mgp1     p     1     0.13  1   gn1     dly     VDD
@@ -69,7 +70,7 @@ set resistors {
 set arrays {
     ctmrx    26.5  3   3   tmrx
     ctmr     25.8  2   2   tmr
-    cdly     25.8  2   1   dly
+    cdly     25.8  2   2   dly
 }
 
 # presets, one plate each
@@ -94,7 +95,7 @@ set groups {
     schmitt  {msn1 msn2 msn3}                       {msp1 msp2 msp3}
     hold     {mhn mth mtxh}                         {mhp}
     idle     {mit mid mir}                          {mil1 mil2 mil3 mil4}
-    lockout  {mln1 mln2 mln3 mln4 mhold}            {mlp2 mlp4}
+    lockout  {mln1 mln2 mln3 mln4 mhold mgate}      {mlp2 mlp4}
     pulldown {mdn mgn1 mgn2 mgpd}                   {mdp mgp1 mgp2}
 }
 
