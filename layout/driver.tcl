@@ -105,20 +105,20 @@ proc fingers {name y_drain y_source top} {
 
 # The generator's via stacks leave Metal2 pads under minimum area, so every
 # device is drawn without them and the block's own strips carry the vias.
-# Both gate bars are drawn and the wiring lands on one of them.
+# Both gate bars are drawn and the wiring lands on one of them. Magic adds
+# the ThickGateOx marker round the thick mp4 when it writes the GDS.
 set common {ccols 2 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0 guard 0 topc 1 botc 1}
 
-#   cell          kind          width length fingers
+#   cell           kind          width length fingers
 set cells {
-    driver_p1     sg13_lv_pmos  1     0.13   1
-    driver_p3     sg13_lv_pmos  3     0.13   1
-    driver_p4     sg13_lv_pmos  4     0.13   1
-    driver_p4x2   sg13_lv_pmos  4     0.13   2
-    driver_p5l30  sg13_lv_pmos  5     0.3    30
-    driver_p5x20  sg13_lv_pmos  5     0.13   20
-    driver_n1     sg13_lv_nmos  1     0.13   1
-    driver_n6x2   sg13_lv_nmos  6     0.13   2
-    driver_n5x8   sg13_lv_nmos  5     0.13   8
+    driver_p1      sg13_lv_pmos  1     0.13   1
+    driver_p3      sg13_lv_pmos  3     0.13   1
+    driver_p4      sg13_lv_pmos  4     0.13   1
+    driver_p4x2    sg13_lv_pmos  4     0.13   2
+    driver_hp10x56 sg13_hv_pmos  10    0.4    56
+    driver_n1      sg13_lv_nmos  1     0.13   1
+    driver_n4x2    sg13_lv_nmos  4     0.13   2
+    driver_n5x8    sg13_lv_nmos  5     0.13   8
 }
 
 foreach {cell kind width length count} $cells {
@@ -126,15 +126,24 @@ foreach {cell kind width length count} $cells {
     set dimensions($cell) [list $width $length $count]
 }
 
-# rfall as equal segments in series
+# rfall and rhold as equal segments in series
 set fall_width    1.0
-set fall_length  28.0
-set fall_segments 7
+set fall_length  19.0
+set fall_segments 5
 set fall_pitch    2.0
 set labels [generate rhigh_rfall rhigh [list w $fall_width l [expr {$fall_length / $fall_segments}] \
     bar 0 guard 0 vias 0 doports 1]]
 set fall_top    [lindex [dict get $labels R1] 1]
 set fall_bottom [lindex [dict get $labels R2] 1]
+
+set hold_width    0.5
+set hold_length  55.0
+set hold_segments 5
+set hold_pitch    2.0
+set labels [generate rhigh_rhold rhigh [list w $hold_width l [expr {$hold_length / $hold_segments}] \
+    bar 0 guard 0 vias 0 doports 1]]
+set hold_top    [lindex [dict get $labels R1] 1]
+set hold_bottom [lindex [dict get $labels R2] 1]
 
 load driver
 
@@ -143,7 +152,10 @@ load driver
 # ============================================================================
 
 # row centres
+# The 10 um fingers of mp4 sit 2.5 um above the taper row, so that their
+# lower gate bar stays clear of the gate bus.
 set y_pmos    0.0
+set y_large   2.5
 set y_last  -14.2
 set y_foot  -26.4
 
@@ -152,23 +164,22 @@ set x_stage1  3.0
 set x_stage2  6.4
 set x_stage3 10.0
 set x_d3     15.6
-set x_large  32.1
+set x_large  48.16
 set x_tail   20.2
-set x_boost  57.5
-set x_detb   67.2
+set x_hold   28.0
+set x_detb   79.2
 
-#   device  cell          x                            y
+#   device  cell           x                            y
 set placement [list \
-    mp1     driver_p1     $x_stage1                    $y_pmos \
-    mp2     driver_p3     $x_stage2                    $y_pmos \
-    mp3     driver_p4     [expr {$x_stage3 - 0.425}]   $y_pmos \
-    mp3on   driver_p4x2   [expr {$x_stage3 + 2.55}]    $y_pmos \
-    mp4     driver_p5l30  $x_large                     $y_pmos \
-    mboost  driver_p5x20  $x_boost                     $y_pmos \
-    mn1     driver_n1     $x_stage1                    $y_foot \
-    mn2     driver_n1     $x_stage2                    $y_foot \
-    mn3     driver_n6x2   $x_stage3                    $y_foot \
-    mn4     driver_n5x8   $x_tail                      $y_last \
+    mp1     driver_p1      $x_stage1                    $y_pmos \
+    mp2     driver_p3      $x_stage2                    $y_pmos \
+    mp3     driver_p4      [expr {$x_stage3 - 0.425}]   $y_pmos \
+    mp3on   driver_p4x2    [expr {$x_stage3 + 2.55}]    $y_pmos \
+    mp4     driver_hp10x56 $x_large                     $y_large \
+    mn1     driver_n1      $x_stage1                    $y_foot \
+    mn2     driver_n1      $x_stage2                    $y_foot \
+    mn3     driver_n4x2    $x_stage3                    $y_foot \
+    mn4     driver_n5x8    $x_tail                      $y_last \
 ]
 
 foreach {name cell x y} $placement {
@@ -182,24 +193,24 @@ foreach {name cell x y} $placement {
 # ============================================================================
 
 set x_west  0.0
-set x_east 69.0
+set x_east 81.0
 
 # one n-well for every PMOS
-rect nwell $x_west -2.9 $x_east 4.6
-tap n 0.5 3.8 68.5 4.2
+rect nwell $x_west -2.9 $x_east 9.6
+tap n 0.5 8.8 80.5 9.2
 
 # ptap ring round the NMOS
-tap p 0.2  -3.8  68.6 -3.4
-tap p 0.2  -30.7 68.6 -30.3
+tap p 0.2  -3.8  80.6 -3.4
+tap p 0.2  -30.7 80.6 -30.3
 tap p 0.2  -30.7 0.6  -3.4
-tap p 68.2 -30.7 68.6 -3.4
+tap p 80.2 -30.7 80.6 -3.4
 
 # ============================================================================
 # Buses
 # ============================================================================
 
-set vdd_bottom    3.6
-set vdd_top      11.6
+set vdd_bottom    8.6
+set vdd_top      16.6
 set gate_top     -3.1
 set gate_bottom -11.1
 set foot_top    -17.3
@@ -208,7 +219,7 @@ set vss_top     -30.0
 set vss_bottom  -36.0
 
 set x_gate_west [expr {[lindex [strips mp4] 0] - 0.3}]
-set x_gate_east [expr {[lindex [strips mboost] end] + 0.3}]
+set x_gate_east [expr {[lindex [strips mp4] end] + 0.3}]
 set x_foot_east [expr {[lindex [strips mn4] end] + 0.3}]
 
 # The 40 mA gate current needs 20 um of metal width at 2 mA/um (SG13G2 process
@@ -219,8 +230,8 @@ bus $x_gate_west $foot_bottom $x_foot_east $foot_top  5
 bus $x_west      $vss_bottom  $x_east      $vss_top   5
 
 # taps to rails
-rect via1 0.6 3.9   68.4 4.1
-rect via1 0.3 -30.6 68.5 -30.4
+rect via1 0.6 8.9   80.4 9.1
+rect via1 0.3 -30.6 80.5 -30.4
 
 # ============================================================================
 # Large devices
@@ -228,9 +239,8 @@ rect via1 0.3 -30.6 68.5 -30.4
 
 # A PMOS strip carries up to 1.6 mA of the 40 mA turn-on peak, and Metal2 to
 # Metal5 give every strip 4.5 mA.
-fingers mp4    [expr {$gate_top - 1.0}]    [expr {$vdd_bottom + 1.0}] 5
-fingers mboost [expr {$gate_top - 1.0}]    [expr {$vdd_bottom + 1.0}] 5
-fingers mn4    [expr {$gate_bottom + 1.0}] [expr {$foot_top - 1.0}]   5
+fingers mp4 [expr {$gate_top - 1.0}]    [expr {$vdd_bottom + 1.0}] 5
+fingers mn4 [expr {$gate_bottom + 1.0}] [expr {$foot_top - 1.0}]   5
 
 # ============================================================================
 # Fall resistor
@@ -258,6 +268,31 @@ stack $x_fall $y_fall_top 1 2
 vertical m2 $x_fall $y_fall_top $foot_bottom
 stack $x_fall_end $y_fall_bottom 1 2
 vertical m2 $x_fall_end $y_fall_bottom $vss_top
+
+# ============================================================================
+# Hold resistor
+# ============================================================================
+
+# Same odd count as rfall, from the gate bus down to the VSS bus
+set y_hold [expr {($gate_bottom + $vss_top) / 2.0}]
+set y_hold_top    [expr {$y_hold + $hold_top}]
+set y_hold_bottom [expr {$y_hold + $hold_bottom}]
+
+for {set index 0} {$index < $hold_segments} {incr index} {
+    set x [expr {$x_hold + $index * $hold_pitch}]
+    place rhigh_rhold $x $y_hold
+    if {$index < $hold_segments - 1} {
+        set joint [expr {$index % 2 == 0 ? $y_hold_bottom : $y_hold_top}]
+        rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
+                [expr {$x + $hold_pitch + 0.23}] [expr {$joint + 0.15}]
+    }
+}
+
+set x_hold_end [expr {$x_hold + ($hold_segments - 1) * $hold_pitch}]
+stack $x_hold $y_hold_top 1 2
+vertical m2 $x_hold $y_hold_top $gate_bottom
+stack $x_hold_end $y_hold_bottom 1 2
+vertical m2 $x_hold_end $y_hold_bottom $vss_top
 
 # ============================================================================
 # Taper
@@ -330,10 +365,8 @@ horizontal m3 $y_on $x_in1 $x_on
 # detb
 # ============================================================================
 
-set y_detb -16.0
-
-bar_out mboost 1 $x_detb 2
-vertical m2 $x_detb [bar_y mboost 1] $y_detb
+# The schematic leaves detb unconnected inside, so the port is a bare pad.
+vertical m2 $x_detb -16.0 -14.0
 
 # ============================================================================
 # Ports
