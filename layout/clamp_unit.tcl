@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# clamp_unit.tcl  clamp unit with its share of the rail capacitor
+# clamp_unit.tcl  clamp unit with its rail and coupling capacitors
 # ----------------------------------------------------------------------------
 
 # Coordinates are in um, with the origin at the centre of the finger row.
@@ -29,20 +29,24 @@ set gate_m2_outer  6.40
 set gate_strap_x   45.7      ;# inner edge of the full-height Metal2 straps
 set gate_strap_w   1.0
 
-# unit outline
+# unit outline, with the coupling part beyond the right end of the row
 set unit_left     -47.5
-set unit_right     47.5
+set unit_right     76.5
 set unit_bottom   -10.5
 set unit_top       13.5
 set rail_inset     0.5
 set rail_gap       0.3       ;# half the 0.6 um wide-metal space
 
-# capacitor parts, 3 x 27.2 x 20.4 um = 2.5 pF
+# capacitor parts, 3 x 27.2 x 14.3 um = 1.75 pF to VSS and
+# 27.2 x 18.4 um = 0.75 pF to the gate
 set mim_w          27.2
-set mim_l          20.4
+set mim_l          14.3
+set gate_mim_l     18.4
 set mim_pitch      32.8
-set mim_y          0.6
+set gate_mim_x     61.8      ;# 1.8 um from the last rail part, room for the Metal5 split
+set mim_top        10.8      ;# common top edge of every part
 set plate_margin   0.6       ;# Metal5 beyond the MIM (MIM.c)
+set gate_stack_w   2.0       ;# Metal2 to Metal5 at the coupling part
 
 # Metal5 band that takes VDD up to TopMetal1
 set band_bottom    12.0
@@ -57,6 +61,7 @@ set hole_top       11.45     ;# 0.6 um above the MIM (MIM.e)
 
 # TopMetal2 slots
 set slot_half      1.5
+set slot_pitch     30.0
 set slot_bottom   -8.3
 set slot_top       9.5
 
@@ -88,13 +93,18 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 
 # ============================================================================
-# Capacitor part
+# Capacitor parts
 # ============================================================================
 
 load clamp_unit_cmim -quiet
 box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
     [list w $mim_w l $mim_l doports 0]]
+
+load clamp_unit_cgate -quiet
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+    [list w $mim_w l $gate_mim_l doports 0]]
 
 # ============================================================================
 # Clamp transistor and capacitor parts
@@ -111,13 +121,20 @@ sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] \
 
 foreach index {-1 0 1} {
     box values 0 0 0 0
-    getcell clamp_unit_cmim child 0 0 parent [expr {$index * $mim_pitch}]um ${mim_y}um
+    getcell clamp_unit_cmim child 0 0 parent [expr {$index * $mim_pitch}]um \
+        [expr {$mim_top - $mim_l / 2}]um
 }
+box values 0 0 0 0
+getcell clamp_unit_cgate child 0 0 parent ${gate_mim_x}um [expr {$mim_top - $gate_mim_l / 2}]um
 
+# The rails and the VSS plate end at the row, which leaves the right end
+# for the coupling part's own Metal5.
 set left       [strip_x 0]
 set right      [strip_x $fingers]
 set rail_left  [expr {$unit_left + $rail_inset}]
-set rail_right [expr {$unit_right - $rail_inset}]
+set rail_right [expr {-$rail_left}]
+set gate_left  [expr {$gate_mim_x - $mim_w / 2 - $plate_margin}]
+set gate_right [expr {$unit_right - $rail_inset}]
 
 # ============================================================================
 # Current rating
@@ -175,6 +192,18 @@ foreach side {-1 1} {
     rect m2 [expr {min($inner, $outer)}] $unit_bottom [expr {max($inner, $outer)}] $unit_top
 }
 
+# coupling part from the right strap
+set stack_right  [expr {$gate_left + $gate_stack_w}]
+set stack_bottom [expr {$mim_top - $gate_mim_l}]
+rect m2 $gate_strap_x $stack_bottom $stack_right $mim_top
+foreach layer {m3 m4} {
+    rect $layer $gate_left $stack_bottom $stack_right $mim_top
+}
+foreach via {via2 via3 via4} {
+    rect $via [expr {$gate_left + 0.2}] [expr {$stack_bottom + 0.2}] \
+              [expr {$stack_right - 0.2}] [expr {$mim_top - 0.2}]
+}
+
 # ============================================================================
 # Rails
 # ============================================================================
@@ -191,12 +220,17 @@ rect via3 [expr {$rail_left + 0.4}] 0.8 [expr {$rail_right - 0.4}] [expr {$band_
 # Metal5
 # ============================================================================
 
-# The bottom plates are merged across the gaps into one VSS plate, which
-# carries at most 21 mA to an island across 21.6 um (JMAXM5 2 mA/um).
-set plate_bottom [expr {$mim_y - $mim_l / 2 - $plate_margin}]
-set plate_top    [expr {$mim_y + $mim_l / 2 + $plate_margin}]
+# The rail parts' bottom plates are merged across the gaps into one VSS
+# plate, which carries at most 21 mA to an island across 21.6 um (JMAXM5
+# 2 mA/um). It keeps its full height below the shorter parts to reach the
+# VSS rail.
+set plate_bottom [expr {$unit_bottom + $rail_gap}]
+set plate_top    [expr {$mim_top + $plate_margin}]
 rect m5   $rail_left $plate_bottom $rail_right $plate_top
 rect via4 [expr {$rail_left + 0.4}] [expr {$plate_bottom + 0.4}] [expr {$rail_right - 0.4}] -0.8
+
+# gate plate
+rect m5 $gate_left [expr {$mim_top - $gate_mim_l - $plate_margin}] $gate_right $plate_top
 
 # VDD band above the plates
 rect m5   $rail_left $band_bottom $rail_right $band_top
@@ -208,7 +242,7 @@ rect via5 $rail_left $band_bottom $rail_right $band_top
 # TopMetal1 strap (VDD)
 # ============================================================================
 
-# 1 A against JMAXM6 15 mA/um: 12 mA/um over the 83 um beside the islands.
+# 1 A against JMAXM6 15 mA/um: 8.9 mA/um over the 112 um beside the islands.
 rect m6 $unit_left $unit_bottom $unit_right $unit_top
 foreach side {-1 1} {
     set x [expr {$side * $mim_pitch / 2}]
@@ -224,10 +258,11 @@ foreach side {-1 1} {
 # TopMetal2 strap (VSS)
 # ============================================================================
 
-# 1 A against JMAXM7 16 mA/um: 11.6 mA/um over the 86 um beside the slots.
+# 1 A against JMAXM7 16 mA/um: 8.9 mA/um over the 112 um beside the slots.
 # The slots keep every solid stretch under 30 um wide (Slt.c).
 rect m7 $unit_left $unit_bottom $unit_right $unit_top
-foreach x [list [expr {2.8 - $mim_pitch}] 0 [expr {$mim_pitch - 2.8}]] {
+foreach index {-1 0 1 2} {
+    set x [expr {$index * $slot_pitch}]
     clear m7 [expr {$x - $slot_half}] $slot_bottom [expr {$x + $slot_half}] $slot_top
 }
 
