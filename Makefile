@@ -10,7 +10,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip turn-on leakage profile clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip coupling leakage profile clean
 
 all: netlists
 
@@ -131,11 +131,11 @@ char: setup layout
 	signoff sim signoff/char.toml devices -j 1 --out build/char
 	$(PY) char/characterise.py gather build/char
 
-# Leakage and peak VDD of each turn-on path of the array gate, on the
-# extracted blocks; doc/stretch.rst keeps the figures.
-turn-on: netlists layout
-	signoff sim signoff/char.toml turn_on --corner ff_hot_rcmax,ss_hot -j 1 --out build/turn_on
-	$(PY) char/turn_on.py gather build/turn_on
+# Sweep of the coupling capacitor, each candidate with no boost and the thick
+# last pull-up, on the extracted blocks; doc/stretch.rst keeps the figures.
+coupling: netlists layout
+	signoff sim signoff/char.toml coupling --corner ff_hot_rcmax,ss_hot,ss_cold,sf_hot -j 2 --out build/coupling
+	$(PY) char/coupling.py gather build/coupling
 
 # Settled supply current of each block in both modes, on the extracted blocks,
 # as an RST table beside the standby budget

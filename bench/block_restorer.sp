@@ -6,7 +6,7 @@
 .include ../netlist/restorer.spice
 
 * supply, 1 us ramp through 1 ohm, then held
-vsup    sup 0 pwl(0 0 1u {vdd} 10u {vdd})
+vsup    sup 0 pwl(0 0 1u {vdd} 16u {vdd})
 rsup    sup vdd 1
 
 * fast mode, tmrx held at VSS as the mode switch does
@@ -31,7 +31,7 @@ xdut    vdd 0 on on_b gate tmr tmrx dets sets vdd restorer
 .control
 set num_threads=1
 save vdd setp on xdut.rst xdut.gpd
-tran 5n 10u 0 5n
+tran 5n 16u 0 5n
 
 * set pulse midpoint, from the two half-supply crossings at the source
 meas tran vdd_end find v(vdd) at=4.9u

@@ -42,6 +42,8 @@ foreach mode std fast
   meas tran hold_{$mode}     when v(x{$mode}.xrestorer.gpd)=0.6 rise=last
   meas tran gate_hold_{$mode}_v find v(x{$mode}.gate) when v(x{$mode}.xrestorer.gpd)=0.6 rise=last
   let lag_{$mode} = v(vdd{$mode}) - v(x{$mode}.detb)
+  meas tran lag_hold_{$mode}_v find lag_{$mode} when v(x{$mode}.xrestorer.gpd)=0.6 rise=last
+  meas tran lag_fall_{$mode}_v find lag_{$mode} when v(x{$mode}.gate)=0.3 fall=last
   let from_t = trip_{$mode}
   let to_t   = fall_{$mode} + 0.2u
   meas tran lag_peak_{$mode} max lag_{$mode} from=$&from_t to=$&to_t

@@ -232,11 +232,13 @@ DECKS = {
     "pulse_powered": ("pulse_powered.sp", ["vdd_peak_v"]),
 }
 
-# Each figure is judged at one corner; a corner not named runs every deck.
+# Each figure is read at its worst corner; a corner not named runs every
+# deck. The power-up gate peak is worst at sf_hot without coupling and at
+# ss_cold with it, where no transistor holds the gate yet.
 DECKS_AT = {
     "ff_hot_rcmax": ["idd", "ramp_fast", "glitch", "release"],
     "ss_hot":       ["pulse_vf", "pulse_1a", "pulse_powered"],
-    "ss_cold":      ["ramp_fast", "release"],
+    "ss_cold":      ["idd", "ramp_fast", "release"],
     "sf_hot":       ["idd"],
 }
 
@@ -342,8 +344,8 @@ TABLE = [
     ("ramp ss_cold, mA",   "ss_cold", "ramp_fast", "iclamp_peak_ma", 1, "{:.3f}"),
     ("ramp ff_rcmax, mA",  "ff_hot_rcmax", "ramp_fast", "iclamp_peak_ma", 1, "{:.3f}"),
     ("glitch max, mA",     "ff_hot_rcmax", "glitch", None, 1, "{:.4f}"),
-    ("startup std, mV",    "sf_hot", "idd", "gate_std_mv", 1, "{:.1f}"),
-    ("startup fast, mV",   "sf_hot", "idd", "gate_fast_mv", 1, "{:.1f}"),
+    ("startup sf_hot, mV", "sf_hot", "idd", "gate_", 1, "{:.1f}"),
+    ("startup ss_cold, mV", "ss_cold", "idd", "gate_", 1, "{:.1f}"),
     ("lag ff_rcmax, mV",   "ff_hot_rcmax", "release", "detb_lag", 1, "{:.0f}"),
     ("lag ss_cold, mV",    "ss_cold", "release", "detb_lag", 1, "{:.0f}"),
     ("fall ff_rcmax, us",  "ff_hot_rcmax", "release", "gate_fall", 1, "{:.2f}"),

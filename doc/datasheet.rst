@@ -7,10 +7,11 @@ railclamp datasheet
 
 railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2.
 A 30 ns RC detects the edge of a discharge and turns on 6400 um of
-thick-oxide NMOS between the rails, at once through a boost PMOS and then
-through a keeper latch and a tapered driver. A timer started only by the latch
-releases the clamp after a fixed on-time, which is shorter in fast mode than
-in standard mode. At the release a short reset pulse flips the keeper and
+thick-oxide NMOS between the rails, at once through 12 pF of cap_cmim from
+VDD to the array gate, drawn over the clamp units, and then through a keeper
+latch and a tapered driver whose last pull-up is thick oxide. A timer
+started only by the latch releases the clamp after a fixed on-time, which is
+shorter in fast mode than in standard mode. At the release a short reset pulse flips the keeper and
 clears the timer, and the gate then falls slowly, over several edge time
 constants, so the supply recovers without setting the keeper again
 (section 5). Nothing holds the keeper reset, so a discharge at any moment
@@ -20,13 +21,13 @@ The signal path runs from the rail edge to the gate of the clamp array.
 
 ::
 
-                  detb (edge, boost)
+                  detb (edge)
             +-------------+------------------------------+
             |             |                              v
        +----+-----+       |   on, on_b  +-----------+  on  +--------+  gate  +-------------+
     VDD| detector |-------+------------>| restorer  |----->| driver |------->| clamp_array |
        | fast RC  |                     | keeper    |      | taper  |        | 16 x        |
-       | slow RC  |                     | timer     |      | boost  |        | clamp_unit  |
+       | slow RC  |                     | timer     |      | thick  |        | clamp_unit  |
        +----------+                     | lockout   |      +--------+        +-------------+
          dets | ^ sets                  +-----------+
               v |                         tmr | ^ tmrx
@@ -41,9 +42,12 @@ Block        Content
 ===========  =============================================================================
 detector     30 ns and 1 us edge RCs, set PMOS and set NMOS
 restorer     keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset
-             pulse, lockout, delayed gate pull-down
-driver       four-stage taper, slow-fall resistor, boost PMOS
-clamp_unit   400 um of sg13_hv_nmos at L = 0.45 um and 2.5 pF of cap_cmim across the rail
+             pulse, lockout, hold of sets while the array conducts, delayed gate
+             pull-down
+driver       four-stage taper with a thick-oxide last pull-up, slow-fall resistor,
+             gate hold resistor
+clamp_unit   400 um of sg13_hv_nmos at L = 0.45 um, 1.75 pF of cap_cmim across the rail
+             and 0.75 pF from VDD to the gate
 clamp_array  16 clamp units on the VDD, VSS and gate buses
 mode_switch  MODE pull-down, decode, two transmission gates and holds
 ===========  =============================================================================
@@ -99,6 +103,34 @@ crossings run found worst for the start-up of the gate
 release bench, and rows under mismatch hold at every one of their samples
 (20 for ramp_fast, release and glitch_step, 10 for the second-pulse sweep).
 
+3.1 Standby current by block
+----------------------------
+
+The next table gives the settled supply current of each block beside its
+share of the 1 uA stretch budget, from ``make leakage`` (bench ``leakage`` of
+``signoff/char.toml``) on the extracted blocks of this revision, with the
+stress of bench ``idd``. The blocks add up to the supply current.
+
+=============  ===========  ==========================  ======================  ================  ============
+Block          Budget (nA)  ff_hot_rcmax standard (nA)  ff_hot_rcmax fast (nA)  tt standard (nA)  tt fast (nA)
+=============  ===========  ==========================  ======================  ================  ============
+array          390          348                         348                     0.177             0.177
+driver         200          200                         200                     2.11              2.11
+restorer       170          220                         220                     2.87              2.87
+detector       80           78.4                        78.4                    0.230             0.230
+mode_switch    10           28.5                        20.9                    0.702             0.150
+reserve        150
+sum of blocks  850          876                         868                     6.10              5.54
+supply         1000         876                         868                     6.10              5.54
+=============  ===========  ==========================  ======================  ================  ============
+
+The array and the detector are within their shares, and the driver sits at
+its share. The restorer draws 50 nA over its 170 nA share, mostly in its
+thin devices that stand off VDD at rest (the idle load, the keeper and the
+Schmitt trigger). mode_switch draws 28.5 nA against 10 nA, in its MODE
+pull-down and its inverters. The reserve covers both, and the whole clamp
+stays at 876 nA, under the 900 nA target.
+
 4 Power-up ramps
 ================
 
@@ -127,17 +159,21 @@ measured from the step until the gate falls below half of VDD. At the end of
 the on-time the Schmitt trigger on the timer (``trip_b``) gives a reset pulse
 (``rst``) of 17 to 30 ns, which flips the keeper and clears the timer. Nothing
 holds the keeper reset after the pulse. The gate then falls through the
-40 kohm resistor in the source of the driver's last NMOS, from VDD to 0.3 V in
-0.29 to 1.07 us at the corners and source resistances of bench ``release``.
-That is at least five ``detb`` time constants at tt, ss_cold and ff_hot, where
-the detector's block row measures them (23 to 58 ns). ``detb`` follows the
-recovering supply with a lag of at most 84.8 mV (behind 24 ohm, ss_cold), far
-below the 0.37 V at which it sets the keeper. The restorer's 40 um gate
-pull-down lets go as soon as the keeper sets and takes hold only after the fall,
-through a delay that the keeper's reset starts. It begins to conduct 0.34 to
-2.1 us after the trip, with the gate already at 0.04 to 0.31 V, below the
-array threshold, and when its drive reaches 0.6 V the gate is below 7 mV (rows
-``gate_hold``), all read from bench ``release`` of the whole sign-off run. The
+27 kohm resistor in the source of the driver's last NMOS, against the 12 pF
+coupling that the recovering supply drives into it, from VDD to 0.3 V in 0.52
+to 1.44 us at the corners and source resistances of bench ``release``.
+``detb`` follows the recovering supply with a lag of at most 38.5 mV (behind
+24 ohm, ss_cold), far below the 0.37 V at which it sets the keeper, and a 2 um
+NMOS on the gate holds the slow path's ``sets`` at VSS for as long as the
+array conducts. The restorer's 40 um gate pull-down lets go as soon as the
+keeper sets and takes hold only after the fall, through a 810 kohm and 4 pF
+delay that the keeper's reset starts. Its drive reaches 0.6 V 0.66 to 4.2 us
+after the trip, when the gate is below 9 mV and ``detb`` lags by under 1 mV,
+so the supply has recovered before it takes hold (rows ``gate_hold``; the
+lag at that moment is printed as ``lag_hold_std_v`` and ``lag_hold_fast_v``,
+and at the end of the fall as ``lag_fall_std_v``, at most 2.0 mV). Under the
+20 mismatch samples the lag is at most 40.1 mV and the gate at the onset at
+most 14 mV. All are read from bench ``release`` of the whole sign-off run. The
 slow-path lockout then holds the standard-mode detector off until its node has
 returned near VSS.
 
@@ -183,7 +219,8 @@ at each corner by the ``model`` bench from simulations of the extracted
 blocks. The model has four parts:
 
 - Leakage is the sum over the blocks of a subthreshold term and a gate
-  tunnelling floor, which rises 2.6 times from -40 to 125 C. Both terms are
+  tunnelling floor, which rises 2.6 times from -40 to 125 C. The clamp unit
+  has thick oxide alone and fits with no floor. Both terms are
   fitted through each block's currents at -40, 27 and 125 C, and the row
   ``model_leak`` holds the largest error against the whole clamp to 25 %.
 - Clamp voltage against current comes from a grid of one unit's drain current
@@ -224,16 +261,18 @@ The sizes of the drawn blocks are given in the next table.
 ===========  =============  ======
 Block        Size, um       Count
 ===========  =============  ======
-clamp_unit   95.0 x 24.0    16
+clamp_unit   124.0 x 24.0   16
 detector     85.1 x 77.2    1
-driver       69.0 x 47.6    1
-restorer     156.0 x 91.4   1
+driver       81.0 x 52.6    1
+restorer     156.0 x 119.6  1
 mode_switch  31.9 x 22.8    1
 ===========  =============  ======
 
 The units abut along their long side, so that the TopMetal1 (VDD) and
-TopMetal2 (VSS) straps of the column form the array bus, and the rail
-capacitor lies over the transistors. The array is about 95 x 384 um. The
+TopMetal2 (VSS) straps of the column form the array bus. The three rail
+capacitor plates lie over the transistors, and the coupling plate to the gate
+sits beyond the end of the transistor row, which widens the unit from 95 to
+124 um. The array is about 124 x 384 um. The
 array and the top level are not drawn yet, so their bus and wiring loads stay
 the estimates of ``scripts/gen_clamp_array.py`` and
 ``netlist/railclamp.spice``.

@@ -9,7 +9,9 @@ release plan was reviewed again (R9 to R13). A second discharge inside the
 reset window of R10 was then found unclamped, and the plan of the slow
 release that replaced the window was reviewed (R14 to R19). R14 and R18 were
 simulated, the others were found by hand from device sweeps and earlier
-figures. Each fault is one row below, with
+figures. The turn-on path without the boost (a coupling capacitor from VDD to
+the gate and a thick last pull-up) was reviewed by reading and hand
+calculation before it was built (R20 to R23). Each fault is one row below, with
 its fix and the run that covers it. Status figures are from the whole sign-off
 run of this revision (``make test``, ``build/signoff/railclamp/report.json``),
 in which every block is simulated from its extracted layout and the wiring
@@ -106,6 +108,29 @@ R19   The second-pulse bench misses the   Medium    Command bench second_pulse: 
       worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          a mismatch sample, in the sign-off run
       time                                          trip, fall and lockout, and each of                                     with every core busy (doc/profile.rst).
                                                     the six cases then runs alone
+R20   The coupling lengthens the slow     High      Fall resistor 40 to 27 kohm and the    release rows at every corner     Met. Behind 0.2 to 24 ohm at every corner
+      fall past the pull-down's onset,              pull-down's delay capacitor 2 to 4     behind 0.2 to 24 ohm, with       the detb lag is at most 38.5 mV (40.1 mV
+      so the pull-down ends the recovery            pF, sized together; a 2 um NMOS on     mismatch samples; onset figures  under mismatch), refires 0, and the gate
+      (release_lag, refires)                        the gate holds sets at VSS while the   at ff_hot and ff_hot_rcmax       is below 9 mV (14 mV under mismatch) when
+                                                    array conducts; release prints the     behind 24 ohm                    the pull-down takes hold, 0.66 to 4.2 us
+                                                    gate and the detb lag at the pull-                                      after the trip, with detb under 1 mV
+                                                    down's onset and at the end of the                                      behind VDD. The first cut refired 3 times
+                                                    fall                                                                    (doc/failures.rst, entry 28).
+R21   The 0.8 uA target lies below what   Medium    Target 0.9 uA; taper sized again with  idd at ff_hot_rcmax; make        Met. 876 nA (standard) and 868 nA (fast)
+      the planned devices leak (stretch             its leakage counted: thick pull-up     leakage by block                 at ff_hot_rcmax on the extracted blocks;
+      idd_hot)                                      840 to 560 um and xmn3 12 to 8 um      (doc/datasheet.rst section 3.1)  by block the restorer (220 nA) and
+                                                                                                                            mode_switch (28.5 nA) are over their
+                                                                                                                            shares, within the reserve.
+R22   The release-step line of the        Medium    The line now bounds the recovery by    release rows behind 0.2 ohm at   Met. Rewritten in doc/datasheet.rst
+      false-trigger budget cannot hold              the slow fall (release_lag rows) and   every corner; doc/datasheet.rst  section 5; release rows met behind 0.2 ohm
+      with any coupling                             states that the gate is held only      section 4.1                      at every corner.
+                                                    through the fall resistor until the
+                                                    pull-down takes hold
+R23   The evidence for the coupling came  Medium    Cc chosen from a sweep without the     bench coupling of                Met. 12 pF in the units chosen; peak_vf
+      from a clamp that kept its boost              boost at 6, 12 and 20 pF, each in the  signoff/char.toml at             3.13 V at ss_hot on the extracted blocks,
+      (stretch peak_vf)                             units and beside the driver            ff_hot_rcmax, ss_hot, ss_cold    under the 3.3 V stretch row.
+                                                                                           and sf_hot (doc/stretch.rst
+                                                                                           section 5)
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 
 2 Notes

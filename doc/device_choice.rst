@@ -55,19 +55,24 @@ thin device is no way out. With the gate at VDD, 1 A at 2.2 V at ss_hot needs
 of 400 um in 40 fingers of 10 um), which leaves room for the bus and the
 overshoot and leaks about 0.39 uA at ff_hot. Its gate is 15 pF.
 
-2 Driver last stage and boost
-=============================
+2 Driver last stage and turn-on path
+====================================
 
-The last pull-up of the driver is a thin ``sg13_lv_pmos`` at L = 0.3 um,
-150 um in 30 fingers. The thick PMOS leaks 18 times less but gives a quarter
-of the current at 2.2 V and less still near 1 V, where the on-state supply of a
-powered clamp sits. At 0.3 um the stage leaks about 0.29 uA at ff_hot.
+The last pull-up of the driver is a thick ``sg13_hv_pmos`` at L = 0.4 um,
+560 um in 56 fingers of 10 um. It stands off the whole supply at rest, and a
+thick device leaks 18 times less per um than a thin one. It gives a quarter of
+the thin device's current at 2.2 V and less still near 1 V, where the on-state
+supply of a powered clamp sits, but the gate only has to be held at VDD once
+the array is on, and the fast edge does not wait for it. Up to revision
+dca73ff the pull-up was a thin ``sg13_lv_pmos`` of 150 um at L = 0.3 um, which
+leaked about 0.29 uA at ff_hot.
 
-The boost PMOS must charge the 15 pF gate within about 0.5 ns while VDD passes
-1 V, so it is a thin ``sg13_lv_pmos`` at L = 0.13 um, 100 um in 20 fingers. It
-is the largest leaker after the array, about 1.2 uA at ff_hot. That keeps the
-whole clamp within the 5 uA row and is the main reason the 1 uA stretch row is
-missed.
+The array gate is lifted on a fast rail edge by 12 pF of ``cap_cmim`` from VDD
+to the gate, 0.75 pF over each clamp unit, which forms a divider with the
+15 pF gate and draws no current at rest. It replaced a thin boost PMOS from
+VDD to the gate (100 um at L = 0.13 um, gate on ``detb``), which leaked about
+1.2 uA at ff_hot, half of the whole clamp's standby current. The coupling was
+chosen from a sweep of 6 to 20 pF in ``doc/stretch.rst`` section 5.
 
 Finger width matters in these models. A single 100 um finger of
 ``sg13_lv_pmos`` leaks 0.12 nA/um at ff_hot, and the same width in 5 um fingers

@@ -311,3 +311,51 @@ first error line whatever the status. The rerun then gave every figure, but
 signoff voided the run, because the bench's note quoted ngspice's error line.
 The note now says only that the run was made again, and the first attempt's
 log is kept beside it as NAME.second_order.log. Both samples meet their rows.
+
+28 Slow-path refire behind the coupling capacitor
+=================================================
+
+The first cut of the boost-free clamp (12 pF of coupling in the units, thick
+560 um pull-up, release as built before) refired three times in standard mode
+behind 24 ohm at ff_hot_rcmax on the schematic. The coupling holds the gate
+up while the supply recovers, so the gate fall grew to 0.79 us and the
+recovery came after the slow-path lockout had already cleared, 0.25 us after
+the trip. The recovery then charged ``dets`` to 0.44 V and the set NMOS set
+the keeper again. In fast mode the gate pull-down took hold 0.78 us after the
+trip with the gate still at 0.40 V, and the supply's last step left ``detb``
+158 mV behind against the 150 mV row. The fall resistor went from 40 to
+27 kohm, the pull-down's delay capacitor from 2 to 4 pF, and a 2 um NMOS on
+the array gate now holds ``sets`` at VSS while the array conducts. On the schematic, behind
+0.2 to 24 ohm at all six corners, the lag is then at most 42 mV and the gate
+is below 5 mV when the pull-down takes hold.
+
+29 Start-up gate lifted by the coupling at ss_cold
+==================================================
+
+The coupling sweep read the start-up rows at sf_hot, where the built clamp was
+worst, and the first whole run of the new path found the gate at 262 mV
+during the 100 us power-up at ss_cold. There no transistor conducts below
+about 0.5 V of supply, and the 12 pF coupling lifts the gate by about 0.44 of
+VDD. The sweep now reads the start-up at ss_cold too (206 to 289 mV for 6 to
+20 pF without a hold, ``doc/stretch.rst``), and a 150 kohm rhigh resistor from
+the gate to VSS in the driver holds it to 42 mV there. The resistor draws no
+current at rest, since the gate rests at VSS.
+
+30 Time step too small in the idle stack at power-up
+====================================================
+
+With the gate hold resistor at 204 kohm, ``pulse_powered`` at ss_hot stopped
+with "Timestep too small" at 37.35 us, during the power-up at about 0.4 V of
+supply, on the node between the second and third PMOS of the restorer's idle
+load. The same deck ran through with the resistor at 150 and 250 kohm, so the
+failure is numerical rather than a fault of the circuit, and 150 kohm was
+taken because it holds the start-up gate lower. A run that stops this way
+gives no figure, so it fails its rows and cannot pass unseen.
+
+31 Restorer block bench ended before the pull-down
+==================================================
+
+With the pull-down's delay capacitor at 4 pF, the restorer's own bench
+(``bench/block_restorer.sp``) ended at 10 us, before ``gpd`` rose at ss_cold
+(11.1 us), so its hold-delay measure failed and the deck printed no figure at
+that corner. The bench now runs to 16 us.

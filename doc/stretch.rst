@@ -2,12 +2,16 @@
 railclamp stretch row attempts
 ===============================
 
-Two stretch rows are missed: idd_hot at 1 uA (2.42 uA at ff_hot_rcmax) and
-peak_vf at 3.3 V (3.56 V at ss_hot). Each was tried three times. A change was
-to be kept only if it lost no margin on a main row, and none did, so the
-built clamp is unchanged and both rows stay printed as unmet with the figures
-of the sign-off run. Sections 2 and 3 were measured on an earlier revision of
-the clamp, where the built clamp gave 2.39 uA and 3.73 V, and their figures are
+The stretch rows idd_hot at 1 uA and peak_vf at 3.3 V were missed by the
+clamp with its boost PMOS (2.42 uA at ff_hot_rcmax and 3.56 V at ss_hot), and
+each was tried three times (sections 2 and 3). Neither could be bought with
+the boost, because the two rows pull it in opposite directions. Section 4
+measured the turn-on paths without it, and section 5 gives the sweep of the
+coupling capacitor from which the built clamp was chosen. The built clamp has
+no boost, 12 pF of coupling over the clamp units and a thick last pull-up,
+and meets both stretch rows. Its figures are those of section 3 of the
+datasheet. Sections 2 and 3 were measured on an earlier revision of the
+clamp, where the built clamp gave 2.39 uA and 3.73 V, and their figures are
 kept as the record of those attempts.
 
 1 Method
@@ -182,3 +186,71 @@ Only coupling_thick meets 1 uA, at 0.960 uA with 40 nA to spare at
 ff_hot_rcmax, and it loses 38 mV of peak_vf at ss_hot against the built
 clamp. The row is also judged at ff_hot, which was not run. No candidate
 comes near 3.3 V, and the lowest peak is that of the coupling at 3.543 V.
+
+5 Coupling sweep
+================
+
+The turn-on paths of section 4 were measured beside the boost, so the
+coupling capacitor was chosen again from a sweep without it. Each candidate
+has no boost and the thick last pull-up of section 4 (840 um at L = 0.4 um),
+with its coupling Cc as cap_cmim from VDD to the array gate, placed one of two
+ways:
+
+- ``arrayN`` takes Cc from the MIM over the 16 clamp units, so each unit
+  carries Cc/16 from VDD to its gate and its rail capacitor shrinks by as
+  much (40 pF of rail capacitance becomes 40 pF less Cc).
+- ``driverN`` adds Cc beside the driver, so the rail keeps its 40 pF and the
+  area grows by Cc.
+
+The bench ``coupling`` of ``signoff/char.toml`` (``char/coupling.py``, ``make
+coupling``) builds each candidate from the extracted cells of the corner,
+runs the sign-off decks that the coupling moves, and reads each figure at its
+own corner. The table was made on the extracted blocks of revision dca73ff,
+with the bench of this revision, by::
+
+   signoff sim signoff/char.toml coupling --corner ff_hot_rcmax,ss_hot,ss_cold,sf_hot -j 4 --out build/coupling
+   python3 char/coupling.py gather build/coupling
+
+The columns are the settled supply current at ff_hot_rcmax, peak VDD on the
+0.2 ns and 10 ns pulses at ss_hot, the ramp_fast peak current at ss_cold and
+ff_hot_rcmax, the largest glitch current of any case at ff_hot_rcmax, the
+start-up gate peak at sf_hot and ss_cold, the detb lag and the gate fall of
+the release behind 24 ohm, the firings after the first in that release at
+both corners, and the pulse_powered peak at ss_hot. The idd columns give
+each mode, and every other figure is the worse of the two modes. ``built`` is the clamp of dca73ff with its boost.
+
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
+candidate  idd std, nA  idd fast, nA  peak_vf, V  peak_1a, V  ramp ss_cold, mA  ramp ff_rcmax, mA  glitch max, mA  startup sf_hot, mV  startup ss_cold, mV  lag ff_rcmax, mV  lag ss_cold, mV  fall ff_rcmax, us  refires  powered, V
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
+built      2419         2412          3.555       2.156       0.115             0.085              0.0992          91.7                93.6                 72                85               0.55               0        2.483     
+array6     960          952           3.545       2.159       0.261             0.105              0.0979          51.6                206.2                79                35               0.68               0        2.668     
+array12    960          952           3.101       2.161       0.354             0.128              0.0982          67.7                254.0                168               54               0.81               0        2.673     
+array20    960          952           2.814       2.163       0.439             0.160              0.0988          83.4                289.3                239               138              0.95               0        2.622     
+driver6    960          952           3.529       2.158       0.270             0.113              0.0968          51.5                206.0                78                35               0.68               0        2.688     
+driver12   960          952           3.086       2.158       0.371             0.146              0.0960          67.6                253.9                165               53               0.81               0        2.708     
+driver20   960          952           2.816       2.158       0.469             0.189              0.1078          83.3                289.2                234               135              0.95               0        2.685     
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
+
+Every candidate leaks the same 0.96 uA, since a capacitor adds no standby
+current. peak_vf falls from 3.55 V at 6 pF to 3.10 V at 12 pF and 2.81 V at
+20 pF, about equally in both placements, so the coupling and not the rail
+capacitance sets the fast edge once the boost is gone. The costs grow with
+Cc. The release lag at ff_hot_rcmax doubles from 6 to 12 pF and passes the
+150 mV row at 12 pF, the ramp_fast current at ss_cold grows fourfold (still
+under half of its 1 mA row), and with no hold below the transistors'
+threshold the start-up gate at ss_cold is 206 to 289 mV, over the 100 mV row
+at every point. The powered 1 A peak rises from 2.48 to about 2.7 V, because
+the thick pull-up is slower on the 10 ns edge than the boost was.
+
+12 pF taken from the units' MIM was chosen. It is the smallest point that
+meets the 3.3 V peak_vf row with margin, it costs no area, and every unit
+lifts its own gate, so the gate bus does not slow the fastest edge. The
+placement beside the driver gave the same figures within 15 mV and 0.03 mA
+and needs another 8000 um2 of MIM. The release lag and the start-up gate were
+then fixed in the circuit, not by a smaller Cc (doc/failures.rst, entries 28
+and 29): the fall resistor, the pull-down's delay and a hold of ``sets`` by
+the gate for the first, and a 150 kohm gate resistor for the second. The
+taper was sized again for leakage with the thick pull-up at 560 um and xmn3
+at 8 um, which saved 84 nA at ff_hot_rcmax on the schematic and raised the
+powered peak by 81 mV at ss_cold (2.58 V). Section 3 of the datasheet gives
+the built clamp's figures.

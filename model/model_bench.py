@@ -150,6 +150,11 @@ def leakage_notes(terms, points):
         for source in sources:
             block = LEAK_BLOCKS[source]
             for temp in FIT_TEMPS:
+                if points[source][temp] < model.RESOLUTION_A:
+                    notes.append(f"model_leak: {mode} {block} ({source}) reads "
+                                 f"{points[source][temp]:.3g} A at {temp:g} C, under the "
+                                 f"deck's resolution, and has its subthreshold term alone")
+                    continue
                 ratio = float(model.block_leakage(temp, terms[mode][block])) / points[source][temp]
                 if abs(ratio - 1.0) > NOTE_SHARE:
                     notes.append(f"model_leak: {mode} {block} ({source}) fitted to "

@@ -23,6 +23,9 @@ THETA_GRID    = np.arange(2.0, 40.0001, 0.25)
 THETA_STEPS   = 80
 FIT_TOLERANCE = 2.0
 
+# The leakage deck resolves about 10 fA a block beside the whole clamp.
+RESOLUTION_A = 1e-14
+
 
 class ModelError(Exception):
     pass
@@ -93,7 +96,13 @@ def fit_leakage(temps_c, currents, alpha=GATE_ALPHA):
         raise ModelError("a leakage fit needs exactly three temperatures and three currents")
     if not np.all(np.isfinite(temps_c)) or len(set(temps_c.tolist())) != 3:
         raise ModelError(f"three distinct temperatures expected, got {temps_c.tolist()}")
-    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+    if not np.all(np.isfinite(currents)):
+        raise ModelError(f"off-currents are not all finite, got {currents.tolist()}")
+    cold = int(np.argmin(temps_c))
+    if currents[cold] < RESOLUTION_A and np.all(np.delete(currents, cold) >= RESOLUTION_A):
+        return fit_subthreshold(np.delete(temps_c, cold), np.delete(currents, cold),
+                                temps_c[cold], alpha)
+    if np.any(currents <= 0):
         raise ModelError(f"off-currents must be positive, got {currents.tolist()}")
 
     def residual(theta):
@@ -115,8 +124,10 @@ def fit_leakage(temps_c, currents, alpha=GATE_ALPHA):
 
     # checks
     shown = ", ".join(f"{current:.4g} A at {temp:g} C" for temp, current in zip(temps_c, currents))
-    if i_gate <= 0:
-        raise ModelError(f"no gate floor fits, the cold current lies on or below the "
+    # A block of thick oxide alone (the clamp unit) has no tunnelling floor,
+    # so a zero floor stands when the subthreshold term meets every point.
+    if i_gate < 0:
+        raise ModelError(f"no gate floor fits, the cold current lies below the "
                          f"subthreshold law ({shown})")
     if i_ref <= 0:
         raise ModelError(f"no subthreshold term fits, the current rises no faster than "
@@ -127,6 +138,28 @@ def fit_leakage(temps_c, currents, alpha=GATE_ALPHA):
     if max(ratios[worst], 1.0 / ratios[worst]) > FIT_TOLERANCE:
         raise ModelError(f"fit gives {ratios[worst]:.3g} times the current at "
                          f"{temps_c[worst]:g} C, outside a factor {FIT_TOLERANCE:g} ({shown})")
+    return fit
+
+
+def fit_subthreshold(temps_c, currents, cold_c, alpha=GATE_ALPHA):
+    """Subthreshold term alone through two points, for a block whose cold
+    current is below what the leakage deck resolves.
+
+    The clamp unit has thick oxide alone, so it has no tunnelling floor, and
+    at -40 C on the slow corner it leaks under 1 fA, which the deck reads as
+    noise of either sign. The fit must then stay under the resolution there.
+    """
+    ratios = (np.asarray(temps_c, dtype=float) + KELVIN) / T_REF
+    theta = ((math.log(currents[1] / currents[0]) - 2.0 * math.log(ratios[1] / ratios[0]))
+             / (1.0 / ratios[0] - 1.0 / ratios[1]))
+    i_ref = currents[1] / (ratios[1] ** 2 * math.exp(theta * (1.0 - 1.0 / ratios[1])))
+    fit = {"i_ref_a": float(i_ref), "theta": float(theta), "i_gate_a": 0.0,
+           "gate_alpha": alpha}
+    if not (theta > 0 and i_ref > 0):
+        raise ModelError(f"no subthreshold term fits {currents} A at {temps_c} C")
+    if float(block_leakage(cold_c, fit)) >= RESOLUTION_A:
+        raise ModelError(f"the fit gives {float(block_leakage(cold_c, fit)):.3g} A at "
+                         f"{cold_c:g} C, where the deck read under {RESOLUTION_A:g} A")
     return fit
 
 
@@ -416,8 +449,10 @@ def check_params(params):
             terms = ("i_ref_a", "theta", "i_gate_a", "gate_alpha")
             check_shape(block, {"count": int, **{term: float for term in terms}},
                         f"leakage.{mode}.{name}")
-            check_numbers([block[term] for term in terms], f"leakage.{mode}.{name}",
-                          positive=True)
+            check_numbers([block[term] for term in terms if term != "i_gate_a"],
+                          f"leakage.{mode}.{name}", positive=True)
+            if not block["i_gate_a"] >= 0.0:
+                raise ModelError(f"leakage.{mode}.{name}.i_gate_a: must not be negative")
         timer = params["timer"][mode]
         check_numbers([timer["tau_s"]], f"timer.{mode}.tau_s", positive=True)
         if not 0.0 < timer["trip_ratio"] < 1.0:

@@ -141,8 +141,8 @@ def test_leakage_fit_passes_through_its_points():
 
 @pytest.mark.parametrize("temps, currents, message", [
     (FIT_TEMPS, [2e-9, -8e-9, 4e-7], "positive"),
-    (FIT_TEMPS, [0.0, 8e-9, 4e-7], "positive"),
-    (FIT_TEMPS, [2e-9, float("nan"), 4e-7], "positive"),
+    (FIT_TEMPS, [0.0, 8e-9, 4e-7], "where the deck read under"),
+    (FIT_TEMPS, [2e-9, float("nan"), 4e-7], "finite"),
     (FIT_TEMPS, [2e-9, "8n", 4e-7], "not all numbers"),
     (FIT_TEMPS, [2e-9, 8e-9], "exactly three"),
     ((27.0, 125.0), [8e-9, 4e-7], "exactly three"),
@@ -167,10 +167,35 @@ def test_leakage_fit_meets_a_block_off_the_law_within_its_tolerance():
     assert fit["theta"] == pytest.approx(model.THETA_GRID[-1], rel=1e-6)
 
 
-def test_leakage_fit_rejects_a_cold_point_under_the_subthreshold_law():
+def test_leakage_fit_gives_no_floor_to_a_block_on_the_subthreshold_law():
+    # a thick-oxide block such as the clamp unit tunnels nothing measurable
     currents = [float(model.subthreshold(temp, 1e-9, 20.0)) for temp in FIT_TEMPS]
-    currents[0] *= 0.5
-    with pytest.raises(model.ModelError, match="no gate floor fits"):
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    assert 0.0 <= fit["i_gate_a"] < 1e-6 * currents[0]
+    assert fit["theta"] == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("cold", [-1.59152e-15, 0.0, 8.60207e-16])
+def test_leakage_fit_of_an_unresolved_cold_point(cold):
+    # the clamp unit at ss_hot: under 1 fA at -40 C, read with either sign
+    currents = [cold, 1.76203e-12, 1.24537e-09]
+    fit = model.fit_leakage(FIT_TEMPS, currents)
+    assert fit["i_gate_a"] == 0.0
+    for temp, current in zip(FIT_TEMPS[1:], currents[1:]):
+        assert float(model.block_leakage(temp, fit)) == pytest.approx(current, rel=1e-9)
+    assert 0.0 < float(model.block_leakage(FIT_TEMPS[0], fit)) < model.RESOLUTION_A
+
+
+def test_leakage_fit_rejects_an_unresolved_cold_point_that_the_law_misses():
+    # warm points so flat that the law stays over the resolution at -40 C
+    with pytest.raises(model.ModelError, match="where the deck read under"):
+        model.fit_leakage(FIT_TEMPS, [1e-15, 1e-12, 2e-12])
+
+
+def test_leakage_fit_rejects_a_cold_point_far_under_the_subthreshold_law():
+    currents = [float(model.subthreshold(temp, 1e-9, 20.0)) for temp in FIT_TEMPS]
+    currents[0] *= 0.1
+    with pytest.raises(model.ModelError, match="outside a factor 2"):
         model.fit_leakage(FIT_TEMPS, currents)
 
 

@@ -136,8 +136,12 @@ def test_leakage_notes_name_only_blocks_off_their_points():
 
     cold = case_points("model_leak_ss_cold.log")
     notes = bench.leakage_notes(bench.leakage_terms(cold, 16), cold)
-    assert notes == ["model_leak: std detector (vdet) fitted to 0.591 times its current at -40 C",
+    unit = ("clamp_unit (vunit) reads 7.19e-15 A at -40 C, under the deck's resolution, "
+            "and has its subthreshold term alone")
+    assert notes == [f"model_leak: std {unit}",
+                     "model_leak: std detector (vdet) fitted to 0.591 times its current at -40 C",
                      "model_leak: std detector (vdet) fitted to 1.2 times its current at 27 C",
+                     f"model_leak: fast {unit}",
                      "model_leak: fast detector (vdet) fitted to 0.591 times its current at -40 C",
                      "model_leak: fast detector (vdet) fitted to 1.2 times its current at 27 C"]
 

@@ -2,8 +2,9 @@
 
 railclamp is the VDD-to-VSS ESD clamp of the 1.2 V core domain in IHP SG13G2. A
 30 ns RC detects the edge of a discharge and turns on 6400 um of thick-oxide
-NMOS between the rails, at once through a boost PMOS and then through a keeper
-latch and a tapered driver. A timer started only by the latch releases it after
+NMOS between the rails, at once through 12 pF of cap_cmim from VDD to the
+array gate and then through a keeper latch and a tapered driver whose last
+pull-up is thick oxide. A timer started only by the latch releases it after
 about 1 us (fast mode) or 3 us (standard mode). At the release a Schmitt
 trigger on the timer gives a reset pulse of a few tens of nanoseconds, which
 flips the keeper and clears the timer, and the array gate then falls slowly,
@@ -24,13 +25,13 @@ datasheet.
 The signal path runs from the rail edge to the gate of the clamp array.
 
 ```
-              detb (edge, boost)
+              detb (edge)
         +-------------+------------------------------+
         |             |                              v
    +----+-----+       |   on, on_b  +-----------+  on  +--------+  gate  +-------------+
 VDD| detector |-------+------------>| restorer  |----->| driver |------->| clamp_array |
    | fast RC  |                     | keeper    |      | taper  |        | 16 x        |
-   | slow RC  |                     | timer     |      | boost  |        | clamp_unit  |
+   | slow RC  |                     | timer     |      | thick  |        | clamp_unit  |
    +----------+                     | lockout   |      +--------+        +-------------+
      dets | ^ sets                  +-----------+
           v |                         tmr | ^ tmrx
@@ -44,9 +45,9 @@ The blocks and ports are listed in the next table.
 | Block       | File                      | Ports                                   | Content |
 |-------------|---------------------------|-----------------------------------------|---------|
 | detector    | netlist/detector.spice    | VDD VSS on on_b detb dets sets          | 30 ns and 1 us edge RCs, set PMOS and set NMOS |
-| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets detb | keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset pulse, lockout, delayed gate pull-down |
-| driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper, slow-fall resistor, boost PMOS |
-| clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                            | 400 um of sg13_hv_nmos and 2.5 pF of cap_cmim across the rail |
+| restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets detb | keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset pulse, lockout and hold of sets while the array conducts, delayed gate pull-down |
+| driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper with a thick-oxide last pull-up, slow-fall resistor, gate hold resistor |
+| clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                            | 400 um of sg13_hv_nmos, 1.75 pF of cap_cmim across the rail and 0.75 pF from VDD to the gate |
 | clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
 | mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx         | MODE pull-down, decode, two transmission gates and holds |
 | railclamp   | netlist/railclamp.spice   | VDD VSS MODE                            | top level and wire load estimates |
@@ -78,69 +79,69 @@ at ss_cold and 39.7 to 57.4 s for each of its mismatch samples there in that
 run, with every core busy. Samples 4 and 8 at ss_cold each had one case run
 again with first-order gear after a time step too small.
 
-| Row                               | Limit    | Unit | Worst    | Corner                 | Source    | Status        |
-|-----------------------------------|----------|------|----------|------------------------|-----------|---------------|
-| idd_typ_std                       | <= 200   | nA   | 10.9     | tt                     | extracted | met           |
-| idd_typ_fast                      | <= 200   | nA   | 10.3     | tt                     | extracted | met           |
-| idd_hot_std                       | <= 5000  | nA   | 2420     | ff_hot_rcmax           | extracted | met           |
-| idd_hot_fast                      | <= 5000  | nA   | 2410     | ff_hot_rcmax           | extracted | met           |
-| idd_hot_std_stretch               | <= 1000  | nA   | 2420     | ff_hot_rcmax           | extracted | stretch unmet |
-| idd_hot_fast_stretch              | <= 1000  | nA   | 2410     | ff_hot_rcmax           | extracted | stretch unmet |
-| peak_1a_std                       | <= 2.8   | V    | 2.16     | ss_hot                 | extracted | met           |
-| peak_1a_fast                      | <= 2.8   | V    | 2.16     | ss_hot                 | extracted | met           |
-| peak_vf_std                       | <= 3.3   | V    | 3.56     | ss_hot                 | extracted | stretch unmet |
-| peak_vf_fast                      | <= 3.3   | V    | 3.56     | ss_hot                 | extracted | stretch unmet |
-| ontime_fast                       | 0.3 to 3 | us   | 0.784    | ff_hot                 | extracted | met           |
-| ontime_std                        | 1 to 10  | us   | 1.95     | ff_hot                 | extracted | met           |
-| ramp_fast                         | <= 1     | mA   | 0.115    | ss_cold                | extracted | met           |
-| ramp_fast_mismatch                | <= 1     | mA   | 0.0887   | tt sample 6            | extracted | met           |
-| function_tt                       | <= 2.8   | V    | 2.47     | tt                     | extracted | met           |
-| release_tt                        | <= 0.2   | uA   | 0.0109   | tt                     | extracted | met           |
-| function                          | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
-| release                           | <= 5     | uA   | 2.42     | ff_hot_rcmax           | extracted | met           |
-| startup_std                       | <= 100   | mV   | 93.6     | ss_cold                | extracted | met           |
-| startup_fast                      | <= 100   | mV   | 93.6     | ss_cold                | extracted | met           |
-| model_peak_1a                     | <= 10    | %    | 2.49     | tt                     | model     | met           |
-| refires_ontime_fast               | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_ontime_std                | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_powered                   | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_release_std               | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_release_fast              | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_release_std_mismatch      | <= 0     |      | 0        | every run              | extracted | met           |
-| refires_release_fast_mismatch     | <= 0     |      | 0        | every run              | extracted | met           |
-| release_lag_std                   | <= 150   | mV   | 84.8     | ss_cold rsrc=24        | extracted | met           |
-| release_lag_fast                  | <= 150   | mV   | 84.7     | ss_cold rsrc=24        | extracted | met           |
-| release_lag_powered_std           | <= 150   | mV   | 84.8     | ss_cold rsrc=24        | extracted | met           |
-| release_lag_powered_fast          | <= 150   | mV   | 84.7     | ss_cold rsrc=24        | extracted | met           |
-| gate_fall_std                     | >= 0.29  | us   | 0.783    | ss_cold rsrc=24        | extracted | met           |
-| gate_fall_fast                    | >= 0.29  | us   | 0.780    | ss_cold rsrc=24        | extracted | met           |
-| gate_hold_std                     | <= 0.1   | V    | 0.00651  | ss_cold rsrc=24        | extracted | met           |
-| gate_hold_fast                    | <= 0.1   | V    | 0.00644  | ss_cold rsrc=24        | extracted | met           |
-| second_pulse_std                  | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
-| second_pulse_fast                 | <= 2.8   | V    | 2.54     | sf_hot                 | extracted | met           |
-| pulse_sweep_std                   | <= 2.8   | V    | 2.33     | sf_hot                 | extracted | met           |
-| pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run              | extracted | met           |
-| pulse_sweep_fast                  | <= 2.8   | V    | 2.44     | ff_hot                 | extracted | met           |
-| pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run              | extracted | met           |
-| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.25     | ff_hot_rcmax sample 10 | extracted | met           |
-| pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run              | extracted | met           |
-| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.45     | ff_hot_rcmax sample 5  | extracted | met           |
-| pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run              | extracted | met           |
-| on_peak                           | <= 100   | mV   | 42.8     | ss_cold                | extracted | met           |
-| glitch_step_fast                  | <= 1     | mA   | 0.0133   | ff_hot_rcmax           | extracted | met           |
-| glitch_step_std                   | <= 1     | mA   | 0.0134   | ff_hot_rcmax           | extracted | met           |
-| glitch_step_fast_mismatch         | <= 1     | mA   | 0.0110   | ff_hot sample 9        | extracted | met           |
-| glitch_step_std_mismatch          | <= 1     | mA   | 0.0113   | ff_hot sample 17       | extracted | met           |
-| glitch_brown_fast                 | <= 1     | mA   | 0.0708   | ss_cold                | extracted | met           |
-| glitch_brown_std                  | <= 1     | mA   | 0.00597  | ff_hot_rcmax           | extracted | met           |
-| glitch_mode_up                    | <= 1     | mA   | 0.0214   | ff_hot                 | extracted | met           |
-| glitch_mode_down                  | <= 1     | mA   | 0.101    | ff_hot                 | extracted | met           |
-| glitch_mode_release               | <= 1     | mA   | 4.44e-05 | ss_cold                | extracted | met           |
-| model_leak                        | <= 25    | %    | 3.38     | ss_hot                 | model     | met           |
-| model_peak_std                    | <= 2.8   | V    | 2.19     | ss_hot                 | model     | met           |
-| model_peak_fast                   | <= 2.8   | V    | 2.19     | ss_hot                 | model     | met           |
-| ramp_std                          | <= 20    | us   | 3.89     | ff_hot_rcmax           | extracted | met           |
-| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax           | extracted | met           |
+| Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status      |
+|-----------------------------------|----------|------|----------|-----------------------|-----------|-------------|
+| idd_typ_std                       | <= 200   | nA   | 6.10     | tt                    | extracted | met         |
+| idd_typ_fast                      | <= 200   | nA   | 5.54     | tt                    | extracted | met         |
+| idd_hot_std                       | <= 5000  | nA   | 876      | ff_hot_rcmax          | extracted | met         |
+| idd_hot_fast                      | <= 5000  | nA   | 868      | ff_hot_rcmax          | extracted | met         |
+| idd_hot_std_stretch               | <= 1000  | nA   | 876      | ff_hot_rcmax          | extracted | stretch met |
+| idd_hot_fast_stretch              | <= 1000  | nA   | 868      | ff_hot_rcmax          | extracted | stretch met |
+| peak_1a_std                       | <= 2.8   | V    | 2.17     | ss_hot                | extracted | met         |
+| peak_1a_fast                      | <= 2.8   | V    | 2.17     | ss_hot                | extracted | met         |
+| peak_vf_std                       | <= 3.3   | V    | 3.13     | ss_hot                | extracted | stretch met |
+| peak_vf_fast                      | <= 3.3   | V    | 3.13     | ss_hot                | extracted | stretch met |
+| ontime_fast                       | 0.3 to 3 | us   | 2.62     | ss_cold               | extracted | met         |
+| ontime_std                        | 1 to 10  | us   | 2.00     | ff_hot                | extracted | met         |
+| ramp_fast                         | <= 1     | mA   | 0.325    | ss_cold               | extracted | met         |
+| ramp_fast_mismatch                | <= 1     | mA   | 0.193    | tt sample 19          | extracted | met         |
+| function_tt                       | <= 2.8   | V    | 2.67     | tt                    | extracted | met         |
+| release_tt                        | <= 0.2   | uA   | 0.00610  | tt                    | extracted | met         |
+| function                          | <= 2.8   | V    | 2.75     | sf_hot                | extracted | met         |
+| release                           | <= 5     | uA   | 0.876    | ff_hot_rcmax          | extracted | met         |
+| startup_std                       | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
+| startup_fast                      | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
+| model_peak_1a                     | <= 10    | %    | 5.98     | ss_cold               | model     | met         |
+| refires_ontime_fast               | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_ontime_std                | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_powered                   | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_release_std               | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_release_fast              | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_release_std_mismatch      | <= 0     |      | 0        | every run             | extracted | met         |
+| refires_release_fast_mismatch     | <= 0     |      | 0        | every run             | extracted | met         |
+| release_lag_std                   | <= 150   | mV   | 38.5     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_fast                  | <= 150   | mV   | 38.4     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_powered_std           | <= 150   | mV   | 38.5     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_powered_fast          | <= 150   | mV   | 38.4     | ss_cold rsrc=24       | extracted | met         |
+| gate_fall_std                     | >= 0.29  | us   | 1.39     | ss_cold rsrc=8        | extracted | met         |
+| gate_fall_fast                    | >= 0.29  | us   | 1.39     | ss_cold rsrc=8        | extracted | met         |
+| gate_hold_std                     | <= 0.1   | V    | 0.00869  | ss_cold rsrc=24       | extracted | met         |
+| gate_hold_fast                    | <= 0.1   | V    | 0.00868  | ss_cold rsrc=24       | extracted | met         |
+| second_pulse_std                  | <= 2.8   | V    | 2.74     | sf_hot                | extracted | met         |
+| second_pulse_fast                 | <= 2.8   | V    | 2.74     | sf_hot                | extracted | met         |
+| pulse_sweep_std                   | <= 2.8   | V    | 2.28     | sf_hot                | extracted | met         |
+| pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met         |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.36     | ff_hot                | extracted | met         |
+| pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met         |
+| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.18     | ff_hot_rcmax sample 3 | extracted | met         |
+| pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met         |
+| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.35     | ff_hot_rcmax sample 5 | extracted | met         |
+| pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run             | extracted | met         |
+| on_peak                           | <= 100   | mV   | 42.7     | ss_cold               | extracted | met         |
+| glitch_step_fast                  | <= 1     | mA   | 0.00682  | ff_hot_rcmax          | extracted | met         |
+| glitch_step_std                   | <= 1     | mA   | 0.00694  | ff_hot_rcmax          | extracted | met         |
+| glitch_step_fast_mismatch         | <= 1     | mA   | 0.00677  | ff_hot sample 16      | extracted | met         |
+| glitch_step_std_mismatch          | <= 1     | mA   | 0.00696  | ff_hot sample 19      | extracted | met         |
+| glitch_brown_fast                 | <= 1     | mA   | 0.131    | ss_cold               | extracted | met         |
+| glitch_brown_std                  | <= 1     | mA   | 0.00533  | ss_cold               | extracted | met         |
+| glitch_mode_up                    | <= 1     | mA   | 0.0210   | ss_cold               | extracted | met         |
+| glitch_mode_down                  | <= 1     | mA   | 0.0993   | ff_hot                | extracted | met         |
+| glitch_mode_release               | <= 1     | mA   | 4.34e-05 | ss_cold               | extracted | met         |
+| model_leak                        | <= 25    | %    | 3.47     | ss_hot                | model     | met         |
+| model_peak_std                    | <= 2.8   | V    | 2.28     | ss_hot                | model     | met         |
+| model_peak_fast                   | <= 2.8   | V    | 2.28     | ss_hot                | model     | met         |
+| ramp_std                          | <= 20    | us   | 3.87     | ff_hot_rcmax          | extracted | met         |
+| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met         |
 
 Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
 kind analog, with zero DRC errors, an LVS match and one row on the block alone
@@ -149,10 +150,10 @@ drawn blocks with the worst figure of that row, from the same `make test`.
 
 | Block       | Size, um      | Row                            | Limit        | Worst     | Corner  |
 |-------------|---------------|--------------------------------|--------------|-----------|---------|
-| clamp_unit  | 95.0 x 24.0   | VDD at 62.5 mA, gate on VDD    | <= 2.2 V     | 1.77 V    | ss_cold |
+| clamp_unit  | 124.0 x 24.0  | VDD at 62.5 mA, gate on VDD    | <= 2.2 V     | 1.77 V    | ss_cold |
 | detector    | 85.1 x 77.2   | detb time constant             | 15 to 60 ns  | 58.1 ns   | ss_cold |
-| driver      | 69.0 x 47.6   | gate rise into 15 pF           | <= 20 ns     | 3.01 ns   | ss_cold |
-| restorer    | 156.0 x 91.4  | timer on-time, fast mode       | 0.3 to 3 us  | 0.541 us  | ff_hot  |
+| driver      | 81.0 x 52.6   | gate rise into 15 pF           | <= 20 ns     | 6.29 ns   | ss_cold |
+| restorer    | 156.0 x 119.6 | timer on-time, fast mode       | 0.3 to 3 us  | 0.541 us  | ff_hot  |
 | mode_switch | 31.9 x 22.8   | tmrx behind tmr, standard mode | <= 50 mV     | 43.3 mV   | ss_cold |
 
 The pictures of the layouts are in doc/plots/layout_*.png. The project's own
@@ -181,7 +182,7 @@ The other targets are listed in the next table.
 | make datasheet    | doc/generated/*.rst and doc/plots/ds_*.png from the last whole sign-off run, by scripts/datasheet.py |
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
-| make turn-on      | standby leakage and peak_vf of each candidate turn-on path of the array gate, bench turn_on of signoff/char.toml (doc/stretch.rst) |
+| make coupling     | sweep of the coupling capacitor from VDD to the array gate, 6 to 20 pF in the units or beside the driver, bench coupling of signoff/char.toml (doc/stretch.rst) |
 | make leakage      | settled supply current of each block in both modes at ff_hot_rcmax and tt beside the standby budget, bench leakage of signoff/char.toml |
 | make profile      | run time of every simulation and tool run of the last make sim and make test, by configuration and bench, by scripts/cpu_profile.py (doc/profile.rst) |
 
@@ -207,9 +208,9 @@ configuration and bench, from `make profile`, which .ci/run prints at its end.
 |-------------------------|---------|
 | doc/datasheet.rst       | the datasheet: function, pins and modes, every row of the run, ramps, on-time and release, model, layout, integration |
 | doc/design_review.rst   | reviewed faults of the plan and the first cut, fixes and status |
-| doc/stretch.rst         | the three attempts at each missed stretch row, and the turn-on paths measured for them |
+| doc/stretch.rst         | the attempts at each stretch row, the turn-on paths measured for them, and the coupling sweep |
 | doc/failures.rst        | design failures met so far, with cause and fix |
 | doc/crossings.rst       | the whole clamp at the crossings of the ranges |
-| doc/device_choice.rst   | oxide and length of the array, driver and boost |
+| doc/device_choice.rst   | oxide and length of the array and the driver's last stage, and the turn-on path |
 | doc/set_trip.rst        | set trip point of the latch against VDD |
 | doc/profile.rst         | run time of the whole check by configuration and bench, and the step limits of the benches |
