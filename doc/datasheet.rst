@@ -173,7 +173,12 @@ so the supply has recovered before it takes hold (rows ``gate_hold``; the
 lag at that moment is printed as ``lag_hold_std_v`` and ``lag_hold_fast_v``,
 and at the end of the fall as ``lag_fall_std_v``, at most 2.0 mV). Under the
 20 mismatch samples the lag is at most 40.1 mV and the gate at the onset at
-most 14 mV. All are read from bench ``release`` of the whole sign-off run. The
+most 14 mV. All are read from bench ``release`` of the whole sign-off run.
+The recovery of the supply at release is therefore no step that the gate must
+ride out below a fixed level. Until the pull-down takes hold the gate is held
+only through the fall resistor, and the coupling lifts it against the fall,
+so the recovery is bounded by the slow fall and judged by the release_lag
+rows. The
 slow-path lockout then holds the standard-mode detector off until its node has
 returned near VSS.
 

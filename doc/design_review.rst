@@ -123,7 +123,7 @@ R21   The 0.8 uA target lies below what   Medium    Target 0.9 uA; taper sized a
                                                                                                                             shares, within the reserve.
 R22   The release-step line of the        Medium    The line now bounds the recovery by    release rows behind 0.2 ohm at   Met. Rewritten in doc/datasheet.rst
       false-trigger budget cannot hold              the slow fall (release_lag rows) and   every corner; doc/datasheet.rst  section 5; release rows met behind 0.2 ohm
-      with any coupling                             states that the gate is held only      section 5                          at every corner.
+      with any coupling                             states that the gate is held only      section 5                        at every corner.
                                                     through the fall resistor until the
                                                     pull-down takes hold
 R23   The evidence for the coupling came  Medium    Cc chosen from a sweep without the     bench coupling of                Met. 12 pF in the units chosen; peak_vf
