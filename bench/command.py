@@ -201,8 +201,9 @@ def sim_table(out_dir, bench, run, name):
 def check_runs(out_dir, bench, name):
     """Fail when a run of a bench under signoff sim left no table of that name.
 
-    signoff sim exits 0 when a command fails, and it empties the run folders
-    first, so a run without its table failed.
+    signoff sim empties the run folders first, and a command that fails
+    writes no table, so a run without its table failed, whatever the exit
+    status of the sim that made it.
     """
     runs = Path(out_dir) / "spec" / bench
     failed = sorted(folder.name for folder in runs.glob("*/")
@@ -211,9 +212,34 @@ def check_runs(out_dir, bench, name):
         raise BenchError(f"{bench} failed at {', '.join(failed)}, see command.log of each")
 
 
+def gather_tables(out_dirs, bench, name, read):
+    """Rows of the table that every run of a bench wrote, over one or more
+    output folders of signoff sim, each table read by read(path)."""
+    rows = []
+    for out_dir in out_dirs:
+        check_runs(out_dir, bench, name)
+        paths = sorted((Path(out_dir) / "spec" / bench).glob(f"*/{name}"))
+        if not paths:
+            raise BenchError(f"{out_dir}: no run of {bench}")
+        for path in paths:
+            rows += read(path)
+    return rows
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def gather_main(arguments, simulate, table, script, end="\n"):
+    """Entry of a characterisation command: no arguments simulate under
+    signoff, and "gather OUT_DIR..." prints the table of earlier runs."""
+    if not arguments:
+        return main(simulate)
+    if arguments[0] == "gather" and len(arguments) > 1:
+        return main(lambda: print(table(arguments[1:]), end=end))
+    print(f"usage: {script} [gather OUT_DIR...]", file=sys.stderr)
+    return 2
 
 
 def main(body):

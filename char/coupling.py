@@ -384,15 +384,7 @@ def format_table(rows):
 
 
 def gather(out_dirs):
-    rows = []
-    for out_dir in out_dirs:
-        command.check_runs(out_dir, BENCH, CSV_NAME)
-        paths = sorted((Path(out_dir) / "spec" / BENCH).glob(f"*/{CSV_NAME}"))
-        if not paths:
-            raise CouplingError(f"{out_dir}: no run of {BENCH}")
-        for path in paths:
-            rows += read_csv(path)
-    return rows
+    return command.gather_tables(out_dirs, BENCH, CSV_NAME, read_csv)
 
 
 # ============================================================================
@@ -407,12 +399,9 @@ def simulate():
 
 
 def main(arguments):
-    if not arguments:
-        return command.main(simulate)
-    if arguments[0] == "gather" and len(arguments) > 1:
-        return command.main(lambda: print(format_table(gather(arguments[1:]))))
-    print("usage: coupling.py [gather OUT_DIR...]", file=sys.stderr)
-    return 2
+    return command.gather_main(arguments, simulate,
+                               lambda out_dirs: format_table(gather(out_dirs)),
+                               "coupling.py")
 
 
 if __name__ == "__main__":

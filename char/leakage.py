@@ -5,7 +5,6 @@
 
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import command                                           # noqa: E402
+from netlist_text import element_fields, group_lines           # noqa: E402
 from datasheet import rst_table                          # noqa: E402
 
 BENCH      = "leakage"
@@ -77,36 +77,11 @@ MISMATCH_NA       = 2.0
 
 COLUMNS = ["corner", "mode", "block", "current_na"]
 TOTALS  = ("sum", "supply")
-COMMENT = re.compile(r";|\s\$")
 
 
 # ============================================================================
 # Netlist text
 # ============================================================================
-
-def fields_of(line):
-    return COMMENT.split(line, maxsplit=1)[0].split()
-
-
-def group_lines(lines, where):
-    """Lines of a netlist, each element with its continuations."""
-    groups = []
-    for line in lines:
-        if line.lstrip().startswith("+"):
-            if not groups:
-                raise LeakageError(f"{where}: continuation without an element")
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def element_fields(group):
-    fields = fields_of(group[0])
-    for line in group[1:]:
-        fields += fields_of(line.lstrip()[1:])
-    return fields
-
 
 def subckt_span(groups, name, where):
     """First and last group index of the one subcircuit of that name."""
@@ -382,15 +357,7 @@ def format_table(rows):
 
 
 def gather(out_dirs):
-    rows = []
-    for out_dir in out_dirs:
-        command.check_runs(out_dir, BENCH, CSV_NAME)
-        paths = sorted((Path(out_dir) / "spec" / BENCH).glob(f"*/{CSV_NAME}"))
-        if not paths:
-            raise LeakageError(f"{out_dir}: no run of {BENCH}")
-        for path in paths:
-            rows += read_csv(path)
-    return rows
+    return command.gather_tables(out_dirs, BENCH, CSV_NAME, read_csv)
 
 
 # ============================================================================
@@ -423,12 +390,9 @@ def simulate():
 
 
 def main(arguments):
-    if not arguments:
-        return command.main(simulate)
-    if arguments[0] == "gather" and len(arguments) > 1:
-        return command.main(lambda: print(format_table(gather(arguments[1:])), end=""))
-    print("usage: leakage.py [gather OUT_DIR...]", file=sys.stderr)
-    return 2
+    return command.gather_main(arguments, simulate,
+                               lambda out_dirs: format_table(gather(out_dirs)),
+                               "leakage.py", end="")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import command                                           # noqa: E402
+from netlist_text import element_fields, fields_of, group_lines  # noqa: E402
 
 BENCH = "turn_on"
 CSV_NAME = "turn_on.csv"
@@ -54,16 +54,11 @@ COUPLING_RES = "100k"
 
 DRIVER = "driver"
 PORTS = ("vdd", "vss", "on", "detb", "gate")
-COMMENT = re.compile(r";|\s\$")
 
 
 # ============================================================================
 # Driver netlist
 # ============================================================================
-
-def fields_of(line):
-    return COMMENT.split(line, maxsplit=1)[0].split()
-
 
 def driver_span(lines, where, name=DRIVER):
     """First and last line index of the driver subcircuit, or of another
@@ -99,27 +94,6 @@ def driver_ports(line, where, name=DRIVER, names=PORTS):
         raise TurnOnError(f"{where}: {name} ports are {' '.join(ports)}, "
                           f"not {' '.join(names)}")
     return dict(zip(names, ports))
-
-
-def group_lines(lines, where):
-    """The lines of a subcircuit body, each element with its continuations."""
-    groups = []
-    for line in lines:
-        if line.lstrip().startswith("+"):
-            if not groups:
-                raise TurnOnError(f"{where}: continuation without an element")
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def element_fields(group):
-    """Fields of one element over its continuation lines."""
-    fields = fields_of(group[0])
-    for line in group[1:]:
-        fields += fields_of(line.lstrip()[1:])
-    return fields
 
 
 def instance(group):
@@ -338,15 +312,7 @@ def format_table(rows):
 
 
 def gather(out_dirs):
-    rows = []
-    for out_dir in out_dirs:
-        command.check_runs(out_dir, BENCH, CSV_NAME)
-        paths = sorted((Path(out_dir) / "spec" / BENCH).glob(f"*/{CSV_NAME}"))
-        if not paths:
-            raise TurnOnError(f"{out_dir}: no run of {BENCH}")
-        for path in paths:
-            rows += read_csv(path)
-    return rows
+    return command.gather_tables(out_dirs, BENCH, CSV_NAME, read_csv)
 
 
 # ============================================================================
@@ -366,12 +332,9 @@ def simulate():
 
 
 def main(arguments):
-    if not arguments:
-        return command.main(simulate)
-    if arguments[0] == "gather" and len(arguments) > 1:
-        return command.main(lambda: print(format_table(gather(arguments[1:]))))
-    print("usage: turn_on.py [gather OUT_DIR...]", file=sys.stderr)
-    return 2
+    return command.gather_main(arguments, simulate,
+                               lambda out_dirs: format_table(gather(out_dirs)),
+                               "turn_on.py")
 
 
 if __name__ == "__main__":

@@ -39,17 +39,17 @@ The next table gives the worst figure of each main row at each crossing. The
 on-times are the shortest. Every refires figure of ontime, pulse_powered and
 release is 0 at every crossing, and every glitch case stays below 0.11 mA.
 
-=============  =======  =======  =======  =======  =======  ========  =======  =======  =======  ========
-Corner         idd      startup  peak_1a  ontime   ontime   ramp_fast on_peak  function second  window
-               nA       mV       V        fast us  std us   mA        mV       V        V        us
-=============  =======  =======  =======  =======  =======  ========  =======  =======  =======  ========
-sf_cold        1.8      75.6     1.80     1.31     4.20     0.084     18.6     2.26     2.27     0.48
-sf_hot         893      96.1     2.09     0.85     2.70     0.078     16.2     2.49     2.50     0.32
-fs_cold        3.7      71.9     1.68     1.22     3.83     0.080     15.5     2.33     2.34     0.41
-fs_hot         507      35.8     1.98     0.80     2.51     0.075     8.4      2.56     2.57     0.28
-ff_hot_lv      2044     51.4     1.92     0.55     1.72     0.071     12.7     2.17     2.18     0.20
-ss_cold_rcmin  0.55     95.1     1.86     0.94     2.97     0.076     17.9     2.40     2.40     0.32
-=============  =======  =======  =======  =======  =======  ========  =======  =======  =======  ========
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
+Corner         idd      startup  peak_1a  ontime   ontime   ramp_fast  on_peak  function  second   window
+               nA       mV       V        fast us  std us   mA         mV       V         V        us
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
+sf_cold        1.8      75.6     1.80     1.31     4.20     0.084      18.6     2.26      2.27     0.48
+sf_hot         893      96.1     2.09     0.85     2.70     0.078      16.2     2.49      2.50     0.32
+fs_cold        3.7      71.9     1.68     1.22     3.83     0.080      15.5     2.33      2.34     0.41
+fs_hot         507      35.8     1.98     0.80     2.51     0.075      8.4      2.56      2.57     0.28
+ff_hot_lv      2044     51.4     1.92     0.55     1.72     0.071      12.7     2.17      2.18     0.20
+ss_cold_rcmin  0.55     95.1     1.86     0.94     2.97     0.076      17.9     2.40      2.40     0.32
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
 
 Every row that holds at every corner is met at every crossing. The lowest
 on-state supply behind 24 ohm is 0.67 V (ff_hot_lv), and the reset window is
@@ -85,13 +85,13 @@ revision. The other benches were not run again at the crossings, so the
 table of section 2 is from the earlier restorer and driver. The next table
 gives the worst figure of each row.
 
-=============  =======  ========  =======  ========  ==========
-Corner         startup  ramp_fast on_peak  glitch    idd
-               mV       mA        mV       mA        nA
-=============  =======  ========  =======  ========  ==========
-sf_cold        71.4     0.0872    37.9     0.0900    1.54
-ss_cold_rcmin  95.1     0.102     34.7     0.0748    0.444
-=============  =======  ========  =======  ========  ==========
+=============  =======  =========  =======  ========  ==========
+Corner         startup  ramp_fast  on_peak  glitch    idd
+               mV       mA         mV       mA        nA
+=============  =======  =========  =======  ========  ==========
+sf_cold        71.4     0.0872     37.9     0.0900    1.54
+ss_cold_rcmin  95.1     0.102      34.7     0.0748    0.444
+=============  =======  =========  =======  ========  ==========
 
 Every row is met. The start-up gate at ss_cold_rcmin is unchanged at
 95.1 mV, and the latch output on the 1 us ramp rose from 18.6 to 37.9 mV at

@@ -299,8 +299,8 @@ The clamp should be placed next to the VDD and VSS pads that it protects.
 During a discharge the rail resistance between the pad and the clamp is in
 series with the clamp, and every 0.1 ohm of it adds 0.1 V at 1 A to what the
 pad sees. The rows of section 3 hold at the clamp's own pins and include the
-0.1 ohm of each array bus. With the worst peak of 2.16 V (ss_hot), the VDD and
-VSS rails between the pads and the clamp may together add at most 0.64 ohm
+0.1 ohm of each array bus. With the worst peak of 2.17 V (ss_hot), the VDD and
+VSS rails between the pads and the clamp may together add at most 0.63 ohm
 for the pads to stay within 2.8 V. TopMetal2 has at most 14.5 mohm/sq in the
 kit's process specification, so a rail of that layer must be at least a
 twentieth of its length wide.

@@ -26,32 +26,34 @@ The table gives each failing case with its severity and present status.
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 Case  Failing case                        Severity  Fix                                    Test or run                      Status
 ====  ==================================  ========  =====================================  ===============================  ==========================================
-R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the rail in   pulse_1a at every corner, with   Met. VDD passes 1 V at 1.05 ns (tt) and
-      rail leaves 0.38 ns between 1 V               the units, one-stage boost PMOS from   t_vdd_1v and t_gate_on printed   1.08 ns (ss_cold), the gate passes 0.6 V
-      and 2.8 V, too short for latch and            ``detb`` to the gate, and a foot NMOS                                   0.09 and 0.11 ns later. Worst peak 2.16 V
-      driver                                        that opens the driver's last NMOS                                       at ss_hot. The foot NMOS of the fix was
-                                                    during the edge                                                         replaced by the slow-fall resistor of R14,
-                                                                                                                            and the worst peak is unchanged.
+R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the rail in   pulse_1a at every corner, with   Met. The coupling capacitor of R23
+      rail leaves 0.38 ns between 1 V               the units, one-stage boost PMOS from   t_vdd_1v and t_gate_on printed   replaced the boost: the gate passes 0.6 V
+      and 2.8 V, too short for latch and            ``detb`` to the gate, and a foot NMOS                                   at 0.87 ns (tt) and 0.89 ns (ss_cold),
+      driver                                        that opens the driver's last NMOS                                       before VDD passes 1 V at 0.96 and 0.98 ns.
+                                                    during the edge                                                         Worst peak 2.17 V at ss_hot. The foot NMOS
+                                                                                                                            of the fix was replaced by the slow-fall
+                                                                                                                            resistor of R14.
 R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer, reworked as   ontime to 30 us in both modes,   Met. refires 0 in ontime, pulse_powered
       release step re-sets the latch and            R9 to R12 describe                     release bench, refires rows at   and release at every corner.
       the clamp chatters unseen                                                            every corner
-R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.47 V and release_tt
-      passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.011 uA at tt. The fault is caught.
+R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.67 V and release_tt
+      passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.0061 uA at tt. The fault is caught.
                                                     sources
-R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most 43
-      latch powers up set near 0.26 V               the set current held below the keeper  brown-out rows, set-trip sweep   mV (ss_cold), no glitch case fires. The 40
-                                                    at every VDD                           (``make set-trip``)              % lag budget of the sweep is open below
-                                                                                                                            0.15 V at ff_hot_rcmax (doc/set_trip.rst).
-R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 93.6 mV
+R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
+      latch powers up set near 0.26 V               the set current held below the keeper  brown-out rows, set-trip sweep   42.7 mV (ss_cold), no glitch case fires.
+                                                    at every VDD                           (``make set-trip``)              The 40 % lag budget of the sweep is open
+                                                                                                                            below 0.15 V at ff_hot_rcmax
+                                                                                                                            (doc/set_trip.rst, run again on this
+                                                                                                                            revision).
+R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 44.4 mV
       only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault is caught.
-R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.66 V (release behind
+R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.67 V (release behind
       timer supply below its working                supply of the timer, vdd_on_min_v      every corner behind up to 24     24 ohm) at the lowest, release met at
       level                                         printed                                ohm                              every corner.
-R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 2.49 % (tt), 1.13
-      supply                                        against VDD on a ramping supply        model fault array_half           % at ff_hot. The fault array_half is
-                                                                                                                            caught.
-R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.92 us (ff_hot) to 3.89 us
-      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.074 to 0.157
+R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 5.98 % (ss_cold).
+      supply                                        against VDD on a ramping supply        model fault array_half           The fault array_half is caught.
+R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.90 us (ff_hot) to 3.87 us
+      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.073 to 0.157
                                                                                                                             us.
 R9    ontime at ff_hot_rcmax, standard    High      Schmitt trigger on ``tmr`` with its    release bench, 0.2 to 24 ohm in  Met. refires 0 in every release run and
       mode: the trip stage has no                   lower threshold at 0.16 to 0.19 of     both modes at every corner, 20   all 240 mismatch samples (1, 4 and 24 ohm
@@ -62,52 +64,51 @@ R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for
       release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  pulse inside the window unclamped. The
       not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         window is gone. The second pulse of
                                                     ss_cold). The timer is cleared                                          pulse_powered, 1 us after the fall, peaks
-                                                    whenever the keeper is reset, so a                                      at most at 2.54 V (sf_hot).
+                                                    whenever the keeper is reset, so a                                      at most at 2.74 V (sf_hot).
                                                     new discharge gets a whole on-time
-R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 14 mV in
+R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 9.4 mV in
       the supply's jump at release, so              detector that needs ``tmr``, ``dets``  lockout and dets at the clear    standard mode, where the hold empties
-      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 75 to 394 mV in fast mode,
+      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 75 to 397 mV in fast mode,
       the step                                      twice the set NMOS against a 0.2 uA                                     where ``dets`` is not joined to the set
                                                     load                                                                    NMOS.
-R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by the         glitch, MODE to standard 0.1 us  Met. Array current at most 44 nA
+R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by the         glitch, MODE to standard 0.1 us  Met. Array current at most 43 nA
       lockout joins a charged ``dets``              lockout, which clears only on          after a fast-mode release        (ss_cold).
       to the set NMOS                               ``dets``                               behind 24 ohm, held to 1 mA
-R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00045 uA at ss_cold
+R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00042 uA at ss_cold
       figure without its prefix                     as_printed                                                              and is judged.
 R14   A second 1 A pulse inside the       High      No window. A reset pulse of 17 to 30   second_pulse, each mode, every   Met. Every second pulse peaks at most at
-      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.44 V (ff_hot, fast mode) and 2.45 V
+      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.36 V (ff_hot, fast mode) and 2.35 V
       V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
-      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.29
-                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.07 us, detb lags by at most 84.8 mV,
+      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.52
+                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.44 us, detb lags by at most 38.5 mV,
                                                     time constants                         release_lag_powered_std          and refires stay 0. The fault is caught.
-R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0134 mA
-      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0113 mA under
+R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0069 mA
+      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0070 mA under
       10 % glitch step                                                                     samples at ff_hot and ss_cold;   mismatch (ff_hot), read 20 ns after the
                                                                                            second_pulse                     step at a time point that the source
                                                                                                                             places there.
 R16   A discharge 0.11 us before the      High      Timer hold: while detb lags VDD by a   second_pulse cases 0.11 us       Met. The pulse 0.11 us before the trip
-      timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.85 to 2.14 V (tt to ss_hot). A
-      and is released under 1 A                     at VSS, so the on-time counts from                                      schematic run at tt with the hold left out
-                                                    the last discharge                                                      gave the same peak and firings, because
-                                                                                                                            the slow fall alone outlasts a 100 ns
-                                                                                                                            pulse; the hold keeps the release from
-                                                                                                                            starting under a longer discharge.
-R17   A footed gate pull-down breaks the  High      The 40 um pull-down is driven by a     startup rows at sf_hot;          Met. Start-up gate at most 93.6 mV
-      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold) and 95.1 mV at the ss_cold_rcmin
-                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    crossing (doc/crossings.rst). The gate is
-                                                    resistor empties, never footed. It                                      below 7 mV when the pull-down's drive
-                                                    lets go at once when the keeper sets                                    reaches 0.6 V.
-                                                    and takes hold after the fall
+      timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.86 to 2.15 V (tt to ss_hot). A
+      and is released under 1 A                     at VSS, so the on-time counts from                                      schematic run at tt with the hold left
+                                                    the last discharge                                                      out, on an earlier revision, gave the same
+                                                                                                                            peak and firings, because the slow fall
+                                                                                                                            alone outlasts a 100 ns pulse; the hold
+                                                                                                                            keeps the release from starting under a
+                                                                                                                            longer discharge.
+R17   A footed gate pull-down breaks the  High      The 40 um pull-down is driven by a     startup rows at sf_hot;          Met. Start-up gate at most 44.4 mV
+      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold); the crossings run
+                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    (doc/crossings.rst) was made on an earlier
+                                                    resistor empties, never footed. It                                      revision and not again. The gate is below
+                                                    lets go at once when the keeper sets                                    9 mV when the pull-down's drive reaches
+                                                    and takes hold after the fall                                           0.6 V.
 R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
-      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.38 % (ss_hot). The turn-on paths are
-      floor does not fit the model from             its own temperature term in the model  signoff/char.toml                measured; only a coupling capacitor with a
-      -40 C                                                                                (doc/stretch.rst)                thick last pull-up reaches 0.96 uA, at
-                                                                                                                            3.60 V of peak_vf. No attempt was made,
-                                                                                                                            and the stretch rows stay open.
-R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 40.7 s at ss_cold and 39.7 to 57.4 s
-      worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          a mismatch sample, in the sign-off run
-      time                                          trip, fall and lockout, and each of                                     with every core busy (doc/profile.rst).
-                                                    the six cases then runs alone
+      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.47 % (ss_hot). The coupling capacitor
+      floor does not fit the model from             its own temperature term in the model  signoff/char.toml                and thick pull-up of R20 to R23 meet both
+      -40 C                                                                                (doc/stretch.rst)                stretch rows (876 nA, 3.13 V).
+R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 43 s at ss_cold and 44 to 49 s a
+      worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          mismatch sample, in the fresh-clone run of
+      time                                          trip, fall and lockout, and each of                                     .ci/run with every core busy
+                                                    the six cases then runs alone                                           (doc/profile.rst).
 R20   The coupling lengthens the slow     High      Fall resistor 40 to 27 kohm and the    release rows at every corner     Met. Behind 0.2 to 24 ohm at every corner
       fall past the pull-down's onset,              pull-down's delay capacitor 2 to 4     behind 0.2 to 24 ohm, with       the detb lag is at most 38.5 mV (40.1 mV
       so the pull-down ends the recovery            pF, sized together; a 2 um NMOS on     mismatch samples; onset figures  under mismatch), refires 0, and the gate
@@ -136,12 +137,15 @@ R23   The evidence for the coupling came  Medium    Cc chosen from a sweep witho
 2 Notes
 =======
 
-In standard mode the lockout lasts 0.31 to 0.43 us behind 1 ohm, shorter
+In standard mode the lockout lasts 0.31 to 0.44 us behind 1 ohm, shorter
 than the 3 us that the plan expected. The lockout's hold on ``sets`` also
 empties ``dets`` through the standard-mode gate, so the slow path is cleared
 rather than waited out, and the lockout ends on the node that could set the
 keeper, as the plan requires. In fast mode ``dets`` decays through its own
-resistor, and the lockout lasts 0.86 to 2.4 us.
+resistor, and the lockout lasts 0.78 to 2.4 us. While the array conducts, the
+2 um NMOS on the gate of R20 also holds ``sets`` at VSS, so the recovery of
+the supply during the slow fall cannot set the keeper through the slow path
+after the lockout has cleared.
 
 The model's fault array_half stops the loop that types out the clamp units at
 the middle of the row, as a wrong loop bound would. It is a slip rather than

@@ -22,74 +22,78 @@ figure is its wall time and its processor time is up to twice that. Runs are
 the run folders of a part (a corner, sample or source resistance of a bench),
 and seconds are summed over them.
 
-The table is from ``.ci/run`` in a fresh clone of revision e5f4722, with an
-empty HOME, on 8 cores. That run passed in 574 s of wall time, with every
+The table is from ``.ci/run`` in a fresh clone of revision 767b37a, with an
+empty HOME, on 8 cores. That run passed in 655 s of wall time, with every
 configuration at SIGNOFF PASS, and the processor time of every process that it
-ran (bash's ``times`` at its end) was 3547 s, 3488 s of user and 59 s of
-system time. The run folders sum to a little more than that, 3590 s, because a
+ran (bash's ``times`` at its end) was 4074 s, 4006 s of user and 67 s of
+system time. The run folders sum to a little more than that, 4160 s, because a
 run's wall time also holds its start and its waits for a core. The rows named
 ``sim`` are those of ``make sim``, and the rows named ``BLOCK.extract.BLOCK``
-are the extractions of ``make layout``. The whole check of the earlier
-revision c28912c took 34 min 28 s in the same way, and its processor time was
-not measured.
+are the extractions of ``make layout``. The revision before the turn-on path
+changed, e5f4722, passed the same check in 574 s and 3547 s. The new path
+lengthens the gate fall and the pull-down's delay, so release, glitch and
+second_pulse each run 8 to 21 % longer, and the fault gate_hold_missing adds
+34 s. The whole check of the earlier revision c28912c took 34 min 28 s, and
+its processor time was not measured.
 
 ===============================  =============================  ====  =======  =======  ======
 Configuration                    Part                           Runs  Seconds  Mean, s  Share
 ===============================  =============================  ====  =======  =======  ======
-railclamp                        bench second_pulse             26    982      37.8     27.4 %
-railclamp                        bench glitch                   46    844      18.4     23.5 %
-railclamp                        bench release                  156   655      4.2      18.2 %
-railclamp                        bench pulse_powered            6     201      33.6     5.6 %
-railclamp                        bench ramp_std                 6     153      25.5     4.3 %
-railclamp                        fault pulldown_undelayed       17    126      7.4      3.5 %
-railclamp                        fault array_half_model         17    114      6.7      3.2 %
-railclamp                        bench model                    6     83       13.8     2.3 %
-railclamp                        bench ramp_fast                46    48       1.1      1.3 %
-sim                              bench second_pulse             1     36       36.2     1.0 %
-sim                              bench release                  6     33       5.5      0.9 %
-sim                              bench ramp_std                 1     30       29.6     0.8 %
-railclamp                        fault preset_reversed          17    27       1.6      0.8 %
-sim                              bench pulse_powered            1     27       26.9     0.7 %
-railclamp                        bench ontime                   6     20       3.3      0.6 %
-railclamp                        fault array_half               17    20       1.2      0.5 %
-railclamp                        fault gate_tied_low            12    19       1.6      0.5 %
-railclamp                        fault preset_caps_reversed     17    17       1.0      0.5 %
-sim                              bench glitch                   1     15       15.5     0.4 %
-railclamp                        bench idd                      6     13       2.2      0.4 %
-sim                              bench model                    1     13       13.4     0.4 %
-clamp_unit                       drc                            1     11       11.5     0.3 %
-driver                           bench block_driver             3     11       3.6      0.3 %
-mode_switch                      drc                            1     10       10.4     0.3 %
-driver                           drc                            1     10       10.4     0.3 %
-restorer                         drc                            1     10       10.2     0.3 %
-railclamp                        bench pulse_1a                 6     9        1.5      0.3 %
-detector                         drc                            1     9        8.8      0.2 %
-railclamp                        bench pulse_vf                 6     7        1.1      0.2 %
-restorer                         bench block_restorer           3     5        1.7      0.1 %
-sim                              bench ontime                   1     5        5.0      0.1 %
+railclamp                        bench second_pulse             26    1062     40.8     25.5 %
+railclamp                        bench glitch                   46    1025     22.3     24.6 %
+railclamp                        bench release                  156   789      5.1      19.0 %
+railclamp                        bench pulse_powered            6     221      36.8     5.3 %
+railclamp                        bench ramp_std                 6     167      27.8     4.0 %
+railclamp                        fault array_half_model         17    138      8.1      3.3 %
+railclamp                        fault pulldown_undelayed       17    127      7.5      3.1 %
+railclamp                        bench model                    6     94       15.7     2.3 %
+railclamp                        bench ramp_fast                46    65       1.4      1.6 %
+sim                              bench release                  6     36       6.1      0.9 %
+railclamp                        fault preset_reversed          17    36       2.1      0.9 %
+sim                              bench second_pulse             1     36       35.6     0.9 %
+railclamp                        fault gate_hold_missing        17    34       2.0      0.8 %
+sim                              bench ramp_std                 1     32       31.7     0.8 %
+sim                              bench pulse_powered            1     29       29.0     0.7 %
+railclamp                        fault gate_tied_low            12    28       2.3      0.7 %
+railclamp                        bench ontime                   6     25       4.2      0.6 %
+railclamp                        fault array_half               17    23       1.3      0.5 %
+railclamp                        fault preset_caps_reversed     17    20       1.2      0.5 %
+railclamp                        bench idd                      6     18       2.9      0.4 %
+sim                              bench glitch                   1     16       16.0     0.4 %
+sim                              bench model                    1     14       14.1     0.3 %
+driver                           drc                            1     14       14.0     0.3 %
+clamp_unit                       drc                            1     12       12.3     0.3 %
+driver                           bench block_driver             3     12       4.0      0.3 %
+restorer                         drc                            1     11       11.4     0.3 %
+railclamp                        bench pulse_1a                 6     11       1.8      0.3 %
+mode_switch                      drc                            1     10       10.3     0.2 %
+railclamp                        bench pulse_vf                 6     8        1.3      0.2 %
+detector                         drc                            1     8        7.8      0.2 %
+restorer                         bench block_restorer           3     7        2.3      0.2 %
+sim                              bench ontime                   1     5        5.4      0.1 %
+railclamp                        cells                          10    3        0.3      0.1 %
 sim                              bench idd                      1     3        3.0      0.1 %
-clamp_unit                       faults                         1     3        2.7      0.1 %
-sim                              cells                          10    2        0.2      0.1 %
-railclamp                        cells                          10    2        0.2      0.1 %
-sim                              bench pulse_vf                 1     2        2.0      0.1 %
-sim                              bench pulse_1a                 1     2        1.8      0.0 %
-clamp_unit                       bench block_clamp_unit         3     2        0.5      0.0 %
-sim                              bench ramp_fast                1     2        1.5      0.0 %
-mode_switch                      bench block_mode_switch        3     1        0.5      0.0 %
+sim                              cells                          10    3        0.3      0.1 %
+clamp_unit                       faults                         1     3        2.6      0.1 %
+sim                              bench pulse_1a                 1     2        2.0      0.0 %
+clamp_unit                       bench block_clamp_unit         3     2        0.6      0.0 %
+sim                              bench ramp_fast                1     2        1.6      0.0 %
+sim                              bench pulse_vf                 1     2        1.5      0.0 %
+mode_switch                      bench block_mode_switch        3     1        0.4      0.0 %
 clamp_unit                       fault unit_ties_missing        2     1        0.5      0.0 %
 detector                         bench block_detector           3     1        0.3      0.0 %
-clamp_unit                       cells                          1     1        0.9      0.0 %
-clamp_unit.extract.clamp_unit    cells                          1     1        0.9      0.0 %
-driver                           cells                          1     1        0.5      0.0 %
-driver.extract.driver            cells                          1     1        0.5      0.0 %
+clamp_unit                       cells                          1     1        1.0      0.0 %
+driver                           cells                          1     1        0.9      0.0 %
+driver.extract.driver            cells                          1     1        0.9      0.0 %
+clamp_unit.extract.clamp_unit    cells                          1     1        0.8      0.0 %
 restorer                         cells                          1     0        0.5      0.0 %
-clamp_unit                       fault unit_ties_missing_rules  1     0        0.4      0.0 %
 restorer.extract.restorer        cells                          1     0        0.4      0.0 %
+clamp_unit                       fault unit_ties_missing_rules  1     0        0.4      0.0 %
+detector.extract.detector        cells                          1     0        0.3      0.0 %
 mode_switch                      cells                          1     0        0.3      0.0 %
+detector                         cells                          1     0        0.3      0.0 %
 mode_switch.extract.mode_switch  cells                          1     0        0.3      0.0 %
-detector                         cells                          1     0        0.2      0.0 %
-detector.extract.detector        cells                          1     0        0.2      0.0 %
-all                                                             483   3590              100 %
+all                                                             500   4160              100 %
 ===============================  =============================  ====  =======  =======  ======
 
 2 Step limits and end times

@@ -254,3 +254,28 @@ taper was sized again for leakage with the thick pull-up at 560 um and xmn3
 at 8 um, which saved 84 nA at ff_hot_rcmax on the schematic and raised the
 powered peak by 81 mV at ss_cold (2.58 V). Section 3 of the datasheet gives
 the built clamp's figures.
+
+The sweep was run again on the extracted blocks of the built clamp (revision
+767b37a), with ``make coupling``. Each candidate then has the built taper
+(560 um pull-up), the resized release, the hold of ``sets`` and the 150 kohm
+gate resistor, and only the coupling and its placement change. ``built`` and
+``array12`` are then the same clamp and give the same figures, which checks
+the bench's edits.
+
+candidate  idd std, nA  idd fast, nA  peak_vf, V  peak_1a, V  ramp ss_cold, mA  ramp ff_rcmax, mA  glitch max, mA  startup sf_hot, mV  startup ss_cold, mV  lag ff_rcmax, mV  lag ss_cold, mV  fall ff_rcmax, us  refires  powered, V
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
+built      876          868           3.126       2.168       0.325             0.127              0.0980          23.5                44.4                 38                38               0.97               0        2.711     
+array6     876          868           3.570       2.165       0.237             0.104              0.0977          15.5                26.1                 59                60               0.65               0        2.715     
+array12    876          868           3.126       2.168       0.325             0.127              0.0980          23.5                44.4                 38                39               0.97               0        2.711     
+array20    876          868           2.836       2.171       0.413             0.158              0.0986          33.1                67.8                 25                26               1.20               0        2.650     
+driver6    876          868           3.557       2.163       0.246             0.113              0.0966          15.5                26.0                 59                60               0.65               0        2.737     
+driver12   876          868           3.113       2.164       0.343             0.144              0.0958          23.5                44.3                 38                39               0.97               0        2.751     
+driver20   876          868           2.839       2.164       0.442             0.187              0.1082          33.1                67.8                 26                26               1.20               0        2.717     
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
+
+With the release and the gate hold of the built clamp every candidate meets
+every row that the sweep reads. 12 pF still gives about 0.2 V of margin on
+peak_vf. The 6 pF points would miss the 3.3 V stretch row (3.56 to 3.57 V),
+and the 20 pF points raise the start-up gate at ss_cold to 68 mV and the
+ramp_fast current by a quarter, for 0.29 V less peak_vf.
+

@@ -36,6 +36,27 @@ proc bus {x1 y1 x2 y2 top} {
     }
 }
 
+# resistor segments in series, the first top end up to upper and the last
+# bottom end down to lower
+proc serpentine {cell x y top bottom segments pitch upper lower} {
+    set y_top    [expr {$y + $top}]
+    set y_bottom [expr {$y + $bottom}]
+    for {set index 0} {$index < $segments} {incr index} {
+        set x_segment [expr {$x + $index * $pitch}]
+        place $cell $x_segment $y
+        if {$index < $segments - 1} {
+            set joint [expr {$index % 2 == 0 ? $y_bottom : $y_top}]
+            rect m1 [expr {$x_segment - 0.23}] [expr {$joint - 0.15}] \
+                    [expr {$x_segment + $pitch + 0.23}] [expr {$joint + 0.15}]
+        }
+    }
+    set x_end [expr {$x + ($segments - 1) * $pitch}]
+    stack $x $y_top 1 2
+    vertical m2 $x $y_top $upper
+    stack $x_end $y_bottom 1 2
+    vertical m2 $x_end $y_bottom $lower
+}
+
 # ============================================================================
 # Device geometry
 # ============================================================================
@@ -126,24 +147,22 @@ foreach {cell kind width length count} $cells {
     set dimensions($cell) [list $width $length $count]
 }
 
-# rfall and rhold as equal segments in series
-set fall_width    1.0
-set fall_length  19.0
+# one segment of a resistor drawn as equal segments in series, and the
+# heights of its two ends
+proc segment {cell width length segments} {
+    set labels [generate $cell rhigh [list w $width l [expr {$length / $segments}] \
+        bar 0 guard 0 vias 0 doports 1]]
+    return [list [lindex [dict get $labels R1] 1] [lindex [dict get $labels R2] 1]]
+}
+
+# rfall and rhold
 set fall_segments 5
 set fall_pitch    2.0
-set labels [generate rhigh_rfall rhigh [list w $fall_width l [expr {$fall_length / $fall_segments}] \
-    bar 0 guard 0 vias 0 doports 1]]
-set fall_top    [lindex [dict get $labels R1] 1]
-set fall_bottom [lindex [dict get $labels R2] 1]
+lassign [segment rhigh_rfall 1.0 19.0 $fall_segments] fall_top fall_bottom
 
-set hold_width    0.5
-set hold_length  55.0
 set hold_segments 5
 set hold_pitch    2.0
-set labels [generate rhigh_rhold rhigh [list w $hold_width l [expr {$hold_length / $hold_segments}] \
-    bar 0 guard 0 vias 0 doports 1]]
-set hold_top    [lindex [dict get $labels R1] 1]
-set hold_bottom [lindex [dict get $labels R2] 1]
+lassign [segment rhigh_rhold 0.5 55.0 $hold_segments] hold_top hold_bottom
 
 load driver
 
@@ -250,24 +269,9 @@ fingers mn4 [expr {$gate_bottom + 1.0}] [expr {$foot_top - 1.0}]   5
 # and the last segment's bottom end over the VSS bus.
 set x_fall [expr {$x_gate_west + 1.0}]
 set y_fall [expr {($foot_bottom + $vss_top) / 2.0}]
-set y_fall_top    [expr {$y_fall + $fall_top}]
-set y_fall_bottom [expr {$y_fall + $fall_bottom}]
 
-for {set index 0} {$index < $fall_segments} {incr index} {
-    set x [expr {$x_fall + $index * $fall_pitch}]
-    place rhigh_rfall $x $y_fall
-    if {$index < $fall_segments - 1} {
-        set joint [expr {$index % 2 == 0 ? $y_fall_bottom : $y_fall_top}]
-        rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
-                [expr {$x + $fall_pitch + 0.23}] [expr {$joint + 0.15}]
-    }
-}
-
-set x_fall_end [expr {$x_fall + ($fall_segments - 1) * $fall_pitch}]
-stack $x_fall $y_fall_top 1 2
-vertical m2 $x_fall $y_fall_top $foot_bottom
-stack $x_fall_end $y_fall_bottom 1 2
-vertical m2 $x_fall_end $y_fall_bottom $vss_top
+serpentine rhigh_rfall $x_fall $y_fall $fall_top $fall_bottom $fall_segments $fall_pitch \
+    $foot_bottom $vss_top
 
 # ============================================================================
 # Hold resistor
@@ -275,24 +279,9 @@ vertical m2 $x_fall_end $y_fall_bottom $vss_top
 
 # Same odd count as rfall, from the gate bus down to the VSS bus
 set y_hold [expr {($gate_bottom + $vss_top) / 2.0}]
-set y_hold_top    [expr {$y_hold + $hold_top}]
-set y_hold_bottom [expr {$y_hold + $hold_bottom}]
 
-for {set index 0} {$index < $hold_segments} {incr index} {
-    set x [expr {$x_hold + $index * $hold_pitch}]
-    place rhigh_rhold $x $y_hold
-    if {$index < $hold_segments - 1} {
-        set joint [expr {$index % 2 == 0 ? $y_hold_bottom : $y_hold_top}]
-        rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
-                [expr {$x + $hold_pitch + 0.23}] [expr {$joint + 0.15}]
-    }
-}
-
-set x_hold_end [expr {$x_hold + ($hold_segments - 1) * $hold_pitch}]
-stack $x_hold $y_hold_top 1 2
-vertical m2 $x_hold $y_hold_top $gate_bottom
-stack $x_hold_end $y_hold_bottom 1 2
-vertical m2 $x_hold_end $y_hold_bottom $vss_top
+serpentine rhigh_rhold $x_hold $y_hold $hold_top $hold_bottom $hold_segments $hold_pitch \
+    $gate_bottom $vss_top
 
 # ============================================================================
 # Taper

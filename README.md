@@ -74,10 +74,10 @@ the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
 (doc/crossings.rst). The bench second_pulse runs one clamp a run, a first
-pass a mode and then each of its six cases alone. It took 40.7 s of CPU time
-at ss_cold and 39.7 to 57.4 s for each of its mismatch samples there in that
-run, with every core busy. Samples 4 and 8 at ss_cold each had one case run
-again with first-order gear after a time step too small.
+pass a mode and then each of its six cases alone. In the fresh-clone run of
+`.ci/run` below it took 43 s of CPU time at ss_cold and 44 to 49 s for each
+of its mismatch samples there, with every core busy, and no case needed the
+first-order rerun.
 
 | Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status      |
 |-----------------------------------|----------|------|----------|-----------------------|-----------|-------------|
@@ -183,7 +183,7 @@ The other targets are listed in the next table.
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
 | make coupling     | sweep of the coupling capacitor from VDD to the array gate, 6 to 20 pF in the units or beside the driver, bench coupling of signoff/char.toml (doc/stretch.rst) |
-| make leakage      | settled supply current of each block in both modes at ff_hot_rcmax and tt beside the standby budget, bench leakage of signoff/char.toml |
+| make leakage      | settled supply current of each block in both modes at ff_hot_rcmax and tt beside the standby budget, bench leakage of signoff/char.toml (doc/datasheet.rst section 3.1) |
 | make profile      | run time of every simulation and tool run of the last make sim and make test, by configuration and bench, by scripts/cpu_profile.py (doc/profile.rst) |
 
 The project needs `signoff`, the installed sign-off command, together with
@@ -195,11 +195,11 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone of e5f4722 with an empty
-HOME, passed in 574 s (9 min 34 s) on 8 cores, with `make sim` first and then
-`make test`, in which the whole-clamp sign-off took 394 s for its rows and
-69 s for its planted faults. The processor time of every process that it ran
-was 3547 s, each ngspice run on one thread. doc/profile.rst gives that time by
+The last whole run of `.ci/run`, in a fresh clone of 767b37a with an empty
+HOME, passed in 655 s (10 min 55 s) on 8 cores, with `make sim` first and then
+`make test`, in which the whole-clamp sign-off took 454 s for its rows and
+81 s for its planted faults. The processor time of every process that it ran
+was 4074 s, each ngspice run on one thread. doc/profile.rst gives that time by
 configuration and bench, from `make profile`, which .ci/run prints at its end.
 
 ## Documents
