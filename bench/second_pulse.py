@@ -109,9 +109,10 @@ def first_body(mode, option=None):
     lines += [
         "save vdd xclamp.gate xclamp.xrestorer.rst xclamp.xrestorer.lock",
         f"tran {PRINT_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-        f"meas tran vend find v(vdd) at={FIRST_PULSE - 0.1e-6:.6g}",
-        "let half = vend/2",
-        f"meas tran trip when v(xclamp.xrestorer.rst)=$&half rise=1 from={FIRST_PULSE:.6g}",
+        # The reset pulse swings to the on-state supply, as low as 0.72 V
+        # behind 24 ohm, so it is read against half of VDD at each point.
+        "let rst_over_half = v(xclamp.xrestorer.rst) - v(vdd)/2",
+        f"meas tran trip when rst_over_half=0 rise=1 from={FIRST_PULSE:.6g}",
         f"meas tran fall when v(xclamp.gate)={FALL_END_V} fall=last",
         "meas tran lock when v(xclamp.xrestorer.lock)=0.4 fall=last",
         f"let trip_us = (trip - {FIRST_PULSE:.6g})*1e6",
@@ -164,12 +165,23 @@ def run(name, title, body, setting, folder):
         return command.run(name, command.deck(title, body(FALLBACK_OPTION), setting), folder)
 
 
+def check_first(printed, mode):
+    """A fall or lockout that ends before the trip belongs to power-up, so
+    the first firing never released the gate or never set the lockout."""
+    for name, event in (("fall_us", "gate fall"), ("lockout_us", "lockout")):
+        if printed[name] <= 0:
+            raise command.BenchError(f"{mode} first: the last {event} ends "
+                                     f"{-printed[name]:.3g} us before the trip, "
+                                     f"so the first firing has none")
+
+
 def first_pass(mode, setting, folder):
     """Trip, fall and lockout of the first firing, in us from the first
     pulse and the trip, and as times."""
     stdout = run("first", f"* second_pulse: {mode} mode, first pass",
                  partial(first_body, mode), setting, folder)
     printed = command.values(stdout, ("trip_us", "fall_us", "lockout_us"), f"{mode} first")
+    check_first(printed, mode)
     trip = FIRST_PULSE + printed["trip_us"]*1e-6
     return {"trip_us": printed["trip_us"], "fall_us": printed["fall_us"],
             "lockout_us": printed["lockout_us"], "trip": trip,

@@ -25,74 +25,54 @@ ff_hot_lv      ff       1.08    125 C   bcs           fast and hot at the lowest
 ss_cold_rcmin  ss       1.08    -40 C   bcs           slow devices with the shortest RCs
 =============  =======  ======  ======  ============  ==========================================
 
-``make crossings`` ran every bench but pulse_vf (idd, pulse_1a,
-pulse_powered, ontime, release at all six source resistances, ramp_fast and
-glitch) at each corner through ``signoff sim signoff/crossings.toml`` without
-mismatch samples, in 5 minutes on 8 cores. sf_hot was run the same way first,
-missed the start-up rows and is now a corner of the sign-off configuration
-itself, so its figures below are from the whole sign-off run.
+``make crossings`` runs every bench of ``make sim`` but pulse_vf (idd,
+pulse_1a, pulse_powered, ontime, release at all six source resistances,
+second_pulse, ramp_fast, glitch, model and ramp_std) at each crossing through
+``signoff sim signoff/crossings.toml`` without mismatch samples. It was run
+on the extracted blocks of revision 5e0577e, with the coupling capacitor and
+the thick last pull-up, in 3 min 47 s on 8 cores. sf_hot was run the same way
+earlier, missed the start-up rows and is now a corner of the sign-off
+configuration itself, so its figures are in the datasheet.
 
 2 Results
 =========
 
-The next table gives the worst figure of each main row at each crossing. The
-on-times are the shortest. Every refires figure of ontime, pulse_powered and
-release is 0 at every crossing, and every glitch case stays below 0.11 mA.
+The next table gives the worst figure of each main row at each crossing, the
+higher of the two modes where a row has both. For the on-times it is the
+figure nearest a limit. ``sweep`` is the highest second pulse of bench
+second_pulse and ``lag`` the release lag behind 0.2 to 24 ohm.
 
-=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
-Corner         idd      startup  peak_1a  ontime   ontime   ramp_fast  on_peak  function  second   window
-               nA       mV       V        fast us  std us   mA         mV       V         V        us
-=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
-sf_cold        1.8      75.6     1.80     1.31     4.20     0.084      18.6     2.26      2.27     0.48
-sf_hot         893      96.1     2.09     0.85     2.70     0.078      16.2     2.49      2.50     0.32
-fs_cold        3.7      71.9     1.68     1.22     3.83     0.080      15.5     2.33      2.34     0.41
-fs_hot         507      35.8     1.98     0.80     2.51     0.075      8.4      2.56      2.57     0.28
-ff_hot_lv      2044     51.4     1.92     0.55     1.72     0.071      12.7     2.17      2.18     0.20
-ss_cold_rcmin  0.55     95.1     1.86     0.94     2.97     0.076      17.9     2.40      2.40     0.32
-=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  ========
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  =======  =======
+Corner         idd      startup  peak_1a  ontime   ontime   ramp_fast  on_peak  function  second   sweep    lag
+               nA       mV       V        fast us  std us   mA         mV       V         V        V        mV
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  =======  =======
+sf_cold        1.15     33.0     1.81     1.92     4.81     0.181      37.9     --        --       2.04     37.9
+fs_cold        2.77     32.6     1.69     1.81     4.41     0.318      30.3     2.58      2.47     2.04     39.1
+fs_hot         333      19.3     1.99     1.19     2.90     0.164      15.2     2.81      2.79     2.34     36.4
+ff_hot_lv      748      10.7     1.93     0.84     2.00     0.106      17.9     2.39      2.38     1.98     34.5
+ss_cold_rcmin  0.423    22.9     1.87     1.38     3.40     0.272      34.6     2.69      2.69     2.13     35.5
+=============  =======  =======  =======  =======  =======  =========  =======  ========  =======  =======  =======
 
-Every row that holds at every corner is met at every crossing. The lowest
-on-state supply behind 24 ohm is 0.67 V (ff_hot_lv), and the reset window is
-at least 0.20 us. The rows idd_typ and release_tt, which the specification
-sets at tt alone, read up to 2.04 uA at the hot crossings and do not apply
-there. idd at ff_hot_lv (2.04 uA at 1.08 V) is below the 2.39 uA of ff_hot at
-1.32 V.
+Every row that holds at every corner is met at every crossing but two. The
+powered 1 A pulse (function) reads 2.805 V at fs_hot against 2.8 V, because
+the powered clamp now waits for the keeper to set, which the wiring of the
+keeper node slows (doc/failures.rst, entry 32). At sf_cold pulse_powered
+stopped with a time step too small during the power-up (entry 33), so that
+crossing has no function or second-pulse figure. The rows idd_typ and
+release_tt, which the specification sets at tt alone, read up to 748 nA at
+the hot crossings and do not apply there.
 
 3 Cases mended
 ==============
 
-Two crossings missed a row of a block and were mended, as doc/failures.rst
-entries 15 and 16 record.
+Two crossings missed a row of a block in an earlier revision and were
+mended, as doc/failures.rst entries 15 and 16 record.
 
 - At sf_hot the gate reached 112 mV during power-up against the 100 mV of the
   start-up rows. The restorer's gate pull-down was doubled to 40 um, which
-  gives 96 mV, and sf_hot is kept as a corner of the sign-off run.
+  gave 96 mV, and sf_hot is kept as a corner of the sign-off run.
 - The timer capacitor gate of mode_switch lagged ``tmr`` by 144 mV at ss_cold,
   found by the block row of the drawn mode_switch, and was widened to 3 um.
 
-The start-up gate at ss_cold_rcmin (95 mV) and sf_hot (96 mV) is the row with
-the least margin at the crossings.
-
-4 Start-up and glitch after the slow release
-============================================
-
-The slow release changed the restorer's gate pull-down, which now follows
-VDD through a NOR at power-up, and the lockout latch. The start-up and glitch
-rows were run again at the two crossings where the start-up gate has the
-least margin, with ``signoff sim signoff/crossings.toml idd ramp_fast glitch
---corner sf_cold,ss_cold_rcmin --samples 0`` on the extracted blocks of this
-revision. The other benches were not run again at the crossings, so the
-table of section 2 is from the earlier restorer and driver. The next table
-gives the worst figure of each row.
-
-=============  =======  =========  =======  ========  ==========
-Corner         startup  ramp_fast  on_peak  glitch    idd
-               mV       mA         mV       mA        nA
-=============  =======  =========  =======  ========  ==========
-sf_cold        71.4     0.0872     37.9     0.0900    1.54
-ss_cold_rcmin  95.1     0.102      34.7     0.0748    0.444
-=============  =======  =========  =======  ========  ==========
-
-Every row is met. The start-up gate at ss_cold_rcmin is unchanged at
-95.1 mV, and the latch output on the 1 us ramp rose from 18.6 to 37.9 mV at
-sf_cold, still well under its 100 mV.
+With the 150 kohm gate hold resistor of the driver the start-up gate is at
+most 33 mV at the crossings, against 95 mV before the coupling capacitor.

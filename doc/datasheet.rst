@@ -125,11 +125,11 @@ supply         1000         876                         868                     
 =============  ===========  ==========================  ======================  ================  ============
 
 The array and the detector are within their shares, and the driver sits at
-its share. The restorer draws 50 nA over its 170 nA share, mostly in its
-thin devices that stand off VDD at rest (the idle load, the keeper and the
-Schmitt trigger). mode_switch draws 28.5 nA against 10 nA, in its MODE
-pull-down and its inverters. The reserve covers both, and the whole clamp
-stays at 876 nA, under the 900 nA target.
+its share after the taper was sized again. The restorer draws 50 nA over its
+170 nA share and mode_switch 18.5 nA over its 10 nA (28.5 nA in standard
+mode). Neither was resized for leakage, and the per-device split inside them
+was not measured. The 150 nA reserve covers both, and the whole clamp stays
+at 876 nA, under the 900 nA target.
 
 4 Power-up ramps
 ================

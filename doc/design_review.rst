@@ -77,7 +77,7 @@ R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by t
 R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00042 uA at ss_cold
       figure without its prefix                     as_printed                                                              and is judged.
 R14   A second 1 A pulse inside the       High      No window. A reset pulse of 17 to 30   second_pulse, each mode, every   Met. Every second pulse peaks at most at
-      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.36 V (ff_hot, fast mode) and 2.35 V
+      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.35 V (ff_hot, fast mode) and 2.35 V
       V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
       8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.52
                                                     gate fall over at least five detb      pulldown_undelayed against       to 1.44 us, detb lags by at most 38.5 mV,
@@ -96,11 +96,11 @@ R16   A discharge 0.11 us before the      High      Timer hold: while detb lags 
                                                                                                                             keeps the release from starting under a
                                                                                                                             longer discharge.
 R17   A footed gate pull-down breaks the  High      The 40 um pull-down is driven by a     startup rows at sf_hot;          Met. Start-up gate at most 44.4 mV
-      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold); the crossings run
-                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    (doc/crossings.rst) was made on an earlier
-                                                    resistor empties, never footed. It                                      revision and not again. The gate is below
-                                                    lets go at once when the keeper sets                                    9 mV when the pull-down's drive reaches
-                                                    and takes hold after the fall                                           0.6 V.
+      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold), and at most 33 mV at the
+                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    crossings run of 5e0577e
+                                                    resistor empties, never footed. It                                      (doc/crossings.rst). The gate is below 9
+                                                    lets go at once when the keeper sets                                    mV when the pull-down's drive reaches 0.6
+                                                    and takes hold after the fall                                           V.
 R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
       1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.47 % (ss_hot). The coupling capacitor
       floor does not fit the model from             its own temperature term in the model  signoff/char.toml                and thick pull-up of R20 to R23 meet both
@@ -146,6 +146,13 @@ resistor, and the lockout lasts 0.78 to 2.4 us. While the array conducts, the
 2 um NMOS on the gate of R20 also holds ``sets`` at VSS, so the recovery of
 the supply during the slow fall cannot set the keeper through the slow path
 after the lockout has cleared.
+
+The crossings run of the boost-free clamp found the powered 1 A pulse at
+2.805 V at fs_hot, 5 mV over the function row at a corner that the sign-off
+run does not hold, where the sign-off corners keep 50 mV. The powered clamp
+now waits for the keeper to set, and a restorer drawn with less wiring on
+``on`` cured it but broke the lockout latch at the on-state supply, so it was
+not kept (doc/failures.rst, entries 32 to 34). This stays open.
 
 The model's fault array_half stops the loop that types out the clamp units at
 the middle of the row, as a wrong loop bound would. It is a slip rather than

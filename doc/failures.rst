@@ -359,3 +359,55 @@ With the pull-down's delay capacitor at 4 pF, the restorer's own bench
 (``bench/block_restorer.sp``) ended at 10 us, before ``gpd`` rose at ss_cold
 (11.1 us), so its hold-delay measure failed and the deck printed no figure at
 that corner. The bench now runs to 16 us.
+
+32 Powered pulse over 2.8 V at the fs_hot crossing (open)
+=========================================================
+
+The crossings run of the new turn-on path gave 2.805 V on the powered 1 A
+pulse at fs_hot against the 2.8 V of the function row, and 2.75 V at sf_hot
+in the sign-off run. Without the boost the powered clamp waits for the keeper
+to set before the driver pulls the gate up and the gate pull-down lets go,
+and the detector's set PMOS has to charge 117 fF of wiring on ``on`` in the
+drawn restorer. Removing that wiring capacitance from a copy of the
+extraction gave 2.63 V. A wider set PMOS (9 and 12 um in place of 6 um) gave
+2.70 and 2.63 V, but leaks more and lowers the set trip, so it was not taken.
+
+A restorer drawn again with the devices on ``on`` grouped beside the presets
+cut that wiring to 30 fF and the peak to 2.68 V at fs_hot and 2.63 V at
+sf_hot, with no device changed. Its whole run then voided second_pulse at
+sf_hot and at six ff_hot_rcmax samples, because the lockout latch no longer
+set (entry 34), and a PMOS that sets ``lock`` from ``trip_b`` did not cure it
+at an on-state supply of 0.72 V, where the Schmitt output falls only to
+0.37 V. The faster keeper also left the planted fault preset_caps_reversed
+uncaught (87 mV on on_peak against 100 mV). Both drawings were put back to
+the restorer of revision 5e0577e. The crossing stays 5 mV over the row, and
+the sign-off corners hold it with 50 mV to spare. A faster keeper needs a
+lockout latch that sets from a reset pulse at the on-state supply, which is
+not built.
+
+33 Time step too small in the idle detector at sf_cold (open)
+=============================================================
+
+The same crossings run stopped ``pulse_powered`` at sf_cold with "Timestep
+too small" at 40.7 us, during the power-up at about 0.3 V of supply, on the
+restorer's ``idle`` node. Like entry 30 it is numerical, on a node that only
+subthreshold currents hold at that supply, and a copy of the run with 20 fF
+from ``idle`` to VSS finished (2.52 V). That capacitor went out with the
+drawing of entry 32, so the crossing has no powered-pulse figure at sf_cold.
+No sign-off corner stops this way.
+
+34 Lockout never set after the re-drawn restorer
+================================================
+
+The first whole run after the restorer of entry 32 was drawn again voided
+second_pulse at sf_hot and at six mismatch samples of ff_hot_rcmax. At sf_hot
+the lockout latch never set. The reset pulse pulled ``lock_b`` low, but
+``lock`` rose only through its weak 0.15 um PMOS, and ``idle`` rose as soon as
+the pulse ended with ``tmr`` already cleared, so the latch sat near 0.38 V on
+both sides and fell back clear. At the ff_hot_rcmax samples the first pass
+also found no trip, because it read the reset pulse against half of the
+supply before the pulse (0.66 V), while the pulse swings only to the
+on-state supply of 0.72 V there. The bench now reads it against half of VDD
+at each time point, and a first pass whose gate fall or lockout ends before
+the trip raises an error rather than placing the second pulses from it. The
+restorer went back to its earlier drawing (entry 32).

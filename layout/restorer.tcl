@@ -88,20 +88,16 @@ set presets {
 # ============================================================================
 
 # Groups share a column start in both rows, so each PMOS sits over its NMOS.
-# The devices on net on come first, next to the preset stack.
 #   group    NMOS row                               PMOS row
 set groups {
-    keeper   {mkn1 mkn2 mrstn mgn2}                 {mkp1 mkp2 mgp2}
-    reset    {mtclr mtxclr mrin}                    {mrstp mrip}
+    keeper   {mkn1 mkn2}                            {mkp1 mkp2}
+    reset    {mrstn mtclr mtxclr mrin}              {mrstp mrip}
     schmitt  {msn1 msn2 msn3}                       {msp1 msp2 msp3}
     hold     {mhn mth mtxh}                         {mhp}
     idle     {mit mid mir}                          {mil1 mil2 mil3 mil4}
     lockout  {mln1 mln2 mln3 mln4 mhold mgate}      {mlp2 mlp4}
-    pulldown {mdn mgn1 mgpd}                        {mdp mgp1}
+    pulldown {mdn mgn1 mgn2 mgpd}                   {mdp mgp1 mgp2}
 }
-
-# resistors west of the rows, the rest east
-set west_resistors {rtmr}
 
 set track_pitch     0.6
 set column_pitch    0.8
@@ -113,31 +109,6 @@ set segment_pitch   2.0
 # ============================================================================
 
 source [file join [file dirname [info script]] rows.tcl]
-
-# resistor from x eastwards
-# The segments are joined at alternate ends, and both ends of the resistor
-# reach the NMOS via row. Returns the x of the last segment.
-proc draw_resistor {device segments end1 end2 x} {
-    global head segment_pitch drain_via_n
-    set y   [expr {$drain_via_n - $head($device,bottom)}]
-    set top [expr {$y + $head($device,top)}]
-    set last [expr {$x + ($segments - 1) * $segment_pitch}]
-    for {set index 0} {$index < $segments} {incr index} {
-        set segment_x [expr {$x + $index * $segment_pitch}]
-        place rhigh_$device $segment_x $y
-        if {$index < $segments - 1} {
-            set joint [expr {$index % 2 == 0 ? $top : $drain_via_n}]
-            rect m1 [expr {$segment_x - 0.23}] [expr {$joint - 0.15}] \
-                    [expr {$segment_x + $segment_pitch + 0.23}] [expr {$joint + 0.15}]
-        }
-    }
-    foreach {net position} [list $end1 $x $end2 $last] {
-        rect m1 [expr {$position - 0.23}] [expr {$drain_via_n - 0.15}] \
-                [expr {$position + 0.23}] [expr {$drain_via_n + 0.15}]
-        terminal drain_n $net $position $drain_via_n
-    }
-    return $last
-}
 
 # ============================================================================
 # Device cells
@@ -176,15 +147,6 @@ foreach {device w l segments end1 end2} $resistors {
     channel_net drain_n $end1
     channel_net drain_n $end2
 }
-
-# In the gate channels on_b is moved one track further from on, because the
-# two swing in opposite directions and their coupling slows the set.
-foreach channel {gate_n gate_p} {
-    if {"on" in $channel_nets($channel) && "on_b" in $channel_nets($channel)} {
-        set nets [lsearch -all -inline -not -exact $channel_nets($channel) on_b]
-        set channel_nets($channel) [linsert $nets [expr {[lsearch $nets on] + 2}] on_b]
-    }
-}
 stack_rows $transistors
 
 # The columns of the capacitor nets are set where their plates are placed.
@@ -204,29 +166,29 @@ draw_taps
 # Resistors
 # ============================================================================
 
-# A resistor west of the rows is drawn under the link columns, where no
-# device or tap lies, with its last segment 1.5 um from the NWell as in the
-# east. It must fit between the via rows. Its first end is the one away from
-# the rows, which puts the end of rtmr on net on next to the column of cpre.
-set x [expr {$rows_left - 2.5}]
-foreach {device w l segments end1 end2} $resistors {
-    if {$device in $west_resistors} {
-        if {$drain_via_n + $head($device,top) - $head($device,bottom) > $drain_via_p - 1.0} {
-            error "$device reaches the PMOS via row"
-        }
-        set x [expr {$x - ($segments - 1) * $segment_pitch}]
-        draw_resistor $device $segments $end1 $end2 $x
-        set x [expr {$x - 2 * $segment_pitch}]
-    }
-}
-
-# The others are drawn east of the rows, where they can reach past the PMOS
-# row.
+# Each resistor is drawn as equal straight segments joined at alternate
+# ends, east of the rows, with both ends on the NMOS via row.
 set x [expr {max($nmos_right, $pmos_right) + 2.5}]
+set bottom $drain_via_n
 foreach {device w l segments end1 end2} $resistors {
-    if {$device ni $west_resistors} {
-        set x [expr {[draw_resistor $device $segments $end1 $end2 $x] + 2 * $segment_pitch}]
+    set y [expr {$bottom - $head($device,bottom)}]
+    set top [expr {$y + $head($device,top)}]
+    set ends [list $end1 $x $end2 [expr {$x + ($segments - 1) * $segment_pitch}]]
+    for {set index 0} {$index < $segments} {incr index} {
+        place rhigh_$device $x $y
+        if {$index < $segments - 1} {
+            set joint [expr {$index % 2 == 0 ? $top : $bottom}]
+            rect m1 [expr {$x - 0.23}] [expr {$joint - 0.15}] \
+                    [expr {$x + $segment_pitch + 0.23}] [expr {$joint + 0.15}]
+        }
+        set x [expr {$x + $segment_pitch}]
     }
+    foreach {net position} $ends {
+        rect m1 [expr {$position - 0.23}] [expr {$bottom - 0.15}] \
+                [expr {$position + 0.23}] [expr {$bottom + 0.15}]
+        terminal drain_n $net $position $bottom
+    }
+    set x [expr {$x + $segment_pitch}]
 }
 set block_right $x
 
@@ -309,33 +271,29 @@ island [lindex $plates($upper) 2] $last $y
 # ============================================================================
 
 # The presets are stacked west of the array. Each top plate reaches an
-# island beside the stack on TopMetal1, and the bottom plate nets have their
-# columns under the stack. The last preset over VSS joins the plane on Metal5
-# to the east, so its top net has its island to the west. Every other top
-# net is east, the first listed nearest the array, which keeps the tracks of
-# the keeper output short.
+# island beside the stack on TopMetal1, west for the nets of presets over
+# VSS and east for the rest, so that a plate over VSS can join the plane on
+# Metal5 to the east. The bottom plate nets have their columns under the
+# stack.
 set preset_pitch 9.0
 set top_nets {}
 set bottom_nets {}
-set plane_preset {}
 foreach {device w top bottom} $presets {
     if {$top ni $top_nets} {lappend top_nets $top}
     if {$bottom ni $bottom_nets} {lappend bottom_nets $bottom}
-    if {$bottom eq "VSS"} {
-        set plane_preset $device
-        set plane_net    $top
-    }
-}
-if {$plane_preset eq {}} {
-    error "no preset over VSS joins the plane"
 }
 
-set east_nets [lsearch -all -inline -not -exact $top_nets $plane_net]
-set island_offset($plane_net) -5.1
-foreach net $east_nets {
-    set island_offset($net) [expr {5.1 + 1.8 * ([llength $east_nets] - 1 - [lsearch $east_nets $net])}]
+set side_count(-1) 0
+set side_count(1)  0
+foreach net $top_nets {
+    set side 1
+    foreach {device w top bottom} $presets {
+        if {$top eq $net && $bottom eq "VSS"} {set side -1}
+    }
+    set island_offset($net) [expr {$side * (5.1 + 1.8 * $side_count($side))}]
+    incr side_count($side)
 }
-set east_reach [expr {5.1 + 1.8 * max([llength $east_nets] - 1, 0) + 1.0}]
+set east_reach [expr {5.1 + 1.8 * max($side_count(1) - 1, 0) + 1.0}]
 set preset_x [expr {$array_left - 2.5 - $east_reach}]
 
 set index 0
@@ -358,7 +316,7 @@ foreach {device w top bottom} $presets {
     rect m6 [expr {min($x - 0.82, $preset_x)}] [expr {$y - 0.82}] \
             [expr {max($x + 0.82, $preset_x)}] [expr {$y + 0.82}]
 
-    if {$device eq $plane_preset} {
+    if {$bottom eq "VSS"} {
         set half [expr {[lindex [size cap_cmim_$device] 0] / 2.0}]
         rect m5 [expr {$preset_x + $half - 0.1}] [expr {$y - 1.5}] [expr {$array_left + 0.1}] [expr {$y + 1.5}]
     }

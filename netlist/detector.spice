@@ -6,7 +6,7 @@
 
 * fast edge path, tau about 30 ns
 xrfast  VDD  detb VSS rhigh    w=1u    l=11u     ; 15 kohm at 1360 ohm/sq
-xcfast1 detb VSS      cap_cmim w=25.8u l=25.8u   ; 2 pF, well above the boost PMOS gate
+xcfast1 detb VSS      cap_cmim w=25.8u l=25.8u   ; 2 pF, well above the set PMOS gate
 xcfast2 detb VSS      cap_cmim w=25.8u l=25.8u   ; drawn as two plates, each under 30 um
 xmsetp  on   detb VDD VDD sg13_lv_pmos w=6u    l=0.13u   ; beats the keeper once detb lags 0.37 V at 1.32 V
 

@@ -13,7 +13,7 @@ xmode      VDD VSS MODE dets sets tmr tmrx                   mode_switch
 * wire load estimates
 xwgate     gate_drv gate Rparasitic r=2              ; driver to array gate bus
 xcgate     gate_drv VSS  cparasitic c=0.2p
-xcdetb     detb     VSS  cparasitic c=0.05p          ; detector to boost PMOS
+xcdetb     detb     VSS  cparasitic c=0.05p          ; detector to the timer hold of the restorer
 xcon       on       VSS  cparasitic c=0.01p
 
 .ends railclamp

@@ -278,3 +278,30 @@ def test_case_without_its_table_fails(monkeypatch, setting):
     monkeypatch.setattr(command, "run", run)
     with pytest.raises(command.BenchError, match="no such table"):
         second_pulse.simulate("std", setting)
+
+
+# ============================================================================
+# First pass
+# ============================================================================
+
+def test_first_pass_reads_the_trip_against_half_of_the_supply():
+    # the reset pulse swings to the on-state supply, 0.72 V behind 24 ohm
+    body = second_pulse.first_body("std")
+    assert "let rst_over_half = v(xclamp.xrestorer.rst) - v(vdd)/2" in body
+    assert re.search(r"meas tran trip when rst_over_half=0 rise=1 from=", body)
+
+
+@pytest.mark.parametrize("name, value, event", [
+    ("lockout_us", -13.1, "lockout"),
+    ("fall_us", -0.5, "gate fall"),
+    ("lockout_us", 0.0, "lockout"),
+])
+def test_first_pass_without_a_lockout_after_the_trip_raises(name, value, event):
+    printed = {"trip_us": 3.18, "fall_us": 0.98, "lockout_us": 0.56}
+    printed[name] = value
+    with pytest.raises(command.BenchError, match=f"last {event} ends"):
+        second_pulse.check_first(printed, "std")
+
+
+def test_first_pass_with_fall_and_lockout_after_the_trip_passes():
+    second_pulse.check_first({"trip_us": 3.18, "fall_us": 0.98, "lockout_us": 0.56}, "std")

@@ -121,7 +121,7 @@ first-order rerun.
 | second_pulse_fast                 | <= 2.8   | V    | 2.74     | sf_hot                | extracted | met         |
 | pulse_sweep_std                   | <= 2.8   | V    | 2.28     | sf_hot                | extracted | met         |
 | pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_fast                  | <= 2.8   | V    | 2.36     | ff_hot                | extracted | met         |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.35     | ff_hot                | extracted | met         |
 | pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met         |
 | pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.18     | ff_hot_rcmax sample 3 | extracted | met         |
 | pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met         |
