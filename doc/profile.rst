@@ -34,7 +34,11 @@ changed, e5f4722, passed the same check in 574 s and 3547 s. The new path
 lengthens the gate fall and the pull-down's delay, so release, glitch and
 second_pulse each run 8 to 21 % longer, and the fault gate_hold_missing adds
 34 s. The whole check of the earlier revision c28912c took 34 min 28 s, and
-its processor time was not measured.
+its processor time was not measured. A later run of revision 465d1ba, with
+the same blocks and decks but for the trip measure of second_pulse, took
+849 s and 4893 s, its glitch runs 1.7 times and its other runs 1.1 to 1.5
+times as long as in the table, so the time of a whole run varies by that much
+on this machine.
 
 ===============================  =============================  ====  =======  =======  ======
 Configuration                    Part                           Runs  Seconds  Mean, s  Share

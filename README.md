@@ -195,11 +195,14 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone of 767b37a with an empty
-HOME, passed in 655 s (10 min 55 s) on 8 cores, with `make sim` first and then
-`make test`, in which the whole-clamp sign-off took 454 s for its rows and
-81 s for its planted faults. The processor time of every process that it ran
-was 4074 s, each ngspice run on one thread. doc/profile.rst gives that time by
+The last whole run of `.ci/run`, in a fresh clone of 465d1ba with an empty
+HOME, passed in 849 s (14 min 9 s) on 8 cores, with `make sim` first and then
+`make test`, in which the whole-clamp sign-off took 583 s for its rows and
+131 s for its planted faults. The processor time of every process that it ran
+was 4893 s, each ngspice run on one thread. The run of 767b37a, with the same
+blocks and decks but for the trip measure of second_pulse, took 655 s and
+4074 s, so the time of a whole run varies by about a quarter on this
+machine. doc/profile.rst gives the time of the run of 767b37a by
 configuration and bench, from `make profile`, which .ci/run prints at its end.
 
 ## Documents
