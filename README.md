@@ -75,7 +75,7 @@ corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
 (doc/crossings.rst). The bench second_pulse runs one clamp a run, a first
 pass a mode and then each of its six cases alone. In the fresh-clone run of
-`.ci/run` below it took 43 s of CPU time at ss_cold and 44 to 49 s for each
+`.ci/run` of 767b37a it took 43 s of CPU time at ss_cold and 44 to 49 s for each
 of its mismatch samples there, with every core busy, and no case needed the
 first-order rerun.
 
