@@ -10,7 +10,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest signoff pending datasheet char set-trip coupling leakage profile clean
+.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
 
 all: netlists
 
@@ -96,7 +96,7 @@ crossings: setup netlists layout
 # ============================================================================
 
 # The open items are printed whatever the verdict, then the verdict's status is kept.
-test: setup netlists layout pytest rules
+test: setup netlists layout pytest rules verilog
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -105,6 +105,11 @@ test: setup netlists layout pytest rules
 
 pytest: setup
 	$(PY) -m pytest -q tests
+
+# The blackbox for a digital top level, elaborated with one clamp in each mode
+verilog:
+	@mkdir -p build
+	iverilog -g2012 -Wall -s railclamp_top -o build/railclamp_top.vvp netlist/railclamp.v tests/cases/railclamp_top.v
 
 signoff:
 	signoff run $(CONFIG)

@@ -282,6 +282,11 @@ array and the top level are not drawn yet, so their bus and wiring loads stay
 the estimates of ``scripts/gen_clamp_array.py`` and
 ``netlist/railclamp.spice``.
 
+For a digital top level, ``netlist/railclamp.v`` is a Verilog blackbox of
+the clamp with its three pins (VDD and VSS as inout, MODE as input), which
+``make test`` elaborates with Icarus in a top level holding one clamp in each
+mode. MODE is tied, never driven by logic.
+
 .. image:: plots/layout_clamp_unit.png
 
 .. image:: plots/layout_detector.png

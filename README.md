@@ -165,7 +165,7 @@ any of them.
 Two commands do all the set-up on a fresh machine, from the repository root:
 
 - `make sim` creates a Python virtual environment in build/venv and installs requirements.txt into it, draws and extracts the five blocks, then runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included) in one call of `signoff sim`, so that the benches share the cores. It prints the rows it judges, and fails if a bench fails or a row is missed or left without a figure.
-- `make test` draws and extracts the five blocks, runs the project's own tests and the layout rule script, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
+- `make test` draws and extracts the five blocks, runs the project's own tests, the layout rule script and the Icarus elaboration of the Verilog blackbox, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
 
 The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment. In a fresh clone of e5f4722, `make setup` and then `make sim` with `PYTHON=/usr/bin/python3` (Python 3.13), no PYTHON_EXE and no other Python on PATH passed, `make sim` in 50 s.
 
@@ -178,6 +178,7 @@ The other targets are listed in the next table.
 | make layout       | build/layout/BLOCK.gds from layout/BLOCK.tcl, and build/merged/BLOCK.spice, the extraction that the rows simulate |
 | make rules        | LU.b and the wide-metal spacing rules measured on every drawn GDS by layout/rules.py |
 | make layout-plots | doc/plots/layout_BLOCK.png |
+| make verilog      | elaborates the blackbox netlist/railclamp.v with Icarus, one clamp in each mode (tests/cases/railclamp_top.v); part of make test |
 | make crossings    | every bench but pulse_vf at the crossing corners of signoff/crossings.toml (doc/crossings.rst), outside CI |
 | make datasheet    | doc/generated/*.rst and doc/plots/ds_*.png from the last whole sign-off run, by scripts/datasheet.py |
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
