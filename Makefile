@@ -7,7 +7,7 @@ PYTHON        ?= python3
 VENV          := build/venv
 PY            := $(VENV)/bin/python
 CONFIG        := signoff/railclamp.toml
-BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml)
+BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml) signoff/railclamp_macro.toml
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
 .PHONY: all setup netlists layout layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
@@ -33,10 +33,14 @@ $(VENV)/installed: requirements.txt
 # Generated netlists
 # ============================================================================
 
-netlists: netlist/clamp_array.spice
+netlists: netlist/clamp_array.spice netlist/clamp_array_devices.spice
 
 netlist/clamp_array.spice: scripts/gen_clamp_array.py | setup
 	$(PY) scripts/gen_clamp_array.py $@
+
+# the array of the macro's LVS schematic, without bus wiring
+netlist/clamp_array_devices.spice: scripts/gen_clamp_array.py | setup
+	$(PY) scripts/gen_clamp_array.py --devices $@
 
 # ============================================================================
 # Layout
@@ -48,7 +52,7 @@ DRAWN      := clamp_unit detector driver restorer mode_switch
 RES_BLOCKS := detector restorer driver
 GDS        := $(DRAWN:%=build/layout/%.gds)
 
-layout: $(GDS) $(DRAWN:%=build/merged/%.spice)
+layout: $(GDS) $(DRAWN:%=build/merged/%.spice) build/layout/railclamp.gds
 
 # Magic leaves the resistor marker layers out of its GDS, so they are added after.
 build/layout/%.gds: layout/%.tcl layout/rows.tcl | setup
@@ -57,6 +61,9 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl | setup
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
 	$(if $(filter $*,$(RES_BLOCKS)),$(KLAYOUT_PY) layout/res_layers.py $@)
+
+# The macro reads the blocks' GDS back unchanged, resistor layers included.
+build/layout/railclamp.gds: layout/railclamp.tcl layout/bus.txt $(GDS)
 
 # Magic's extraction with the fingers of each transistor joined, for speed
 build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/merge_fingers.py
@@ -67,10 +74,14 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/
 rules: $(GDS)
 	$(KLAYOUT_PY) layout/rules.py $^
 
-layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
+layout-plots: $(DRAWN:%=doc/plots/layout_%.png) doc/plots/layout_railclamp.png
 
 doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py | setup
 	$(KLAYOUT_PY) layout/plot_layout.py $< $@
+
+# signoff/railclamp.toml is the model configuration, so the macro names its own.
+doc/plots/layout_railclamp.png: build/layout/railclamp.gds layout/plot_layout.py | setup
+	$(KLAYOUT_PY) layout/plot_layout.py --config signoff/railclamp_macro.toml $< $@
 
 # ============================================================================
 # Simulation at tt

@@ -66,7 +66,7 @@ def layer_properties():
 # ============================================================================
 
 
-def add_title(layout, top):
+def add_title(layout, top, config=None):
     """Writes 'NAME  W x H um' above the block and the run that drew and
     checked it below, and returns the picture's box in um."""
     box = top.dbbox()
@@ -75,7 +75,8 @@ def add_title(layout, top):
     title = db.DText(f"{top.name}  {box.width():.1f} x {box.height():.1f} um",
                      db.DTrans(box.left + margin, box.top + 0.6 * size))
     title.size = size
-    note = db.DText(f"layout/{top.name}.tcl; DRC, LVS: signoff run signoff/{top.name}.toml",
+    config = config or f"signoff/{top.name}.toml"
+    note = db.DText(f"layout/{top.name}.tcl; DRC, LVS: signoff run {config}",
                     db.DTrans(box.left + margin, box.bottom - 1.1 * size))
     note.size = 0.4 * size
     shapes = top.shapes(layout.layer(*TITLE_LAYER))
@@ -101,10 +102,10 @@ def tag_png(path, keyword, text):
     Path(path).write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
-def plot(source, target):
+def plot(source, target, config=None):
     layout, top = read_layout(source)
     enlarge_labels(layout, top)
-    area = add_title(layout, top)
+    area = add_title(layout, top, config)
 
     view = lay.LayoutView()
     for key, value in CONFIG.items():
@@ -138,9 +139,11 @@ def main():
     parser = argparse.ArgumentParser(description="Draw one layout as a PNG with the kit's layer colours.")
     parser.add_argument("gds", help="GDS file with one top cell")
     parser.add_argument("png", help="picture to write")
+    parser.add_argument("--config", help="sign-off configuration named under the picture "
+                        "(default signoff/CELL.toml)")
     args = parser.parse_args()
     try:
-        size = plot(args.gds, args.png)
+        size = plot(args.gds, args.png, args.config)
     except PlotError as error:
         print(f"plot_layout: {error}", file=sys.stderr)
         return 1

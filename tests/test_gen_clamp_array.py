@@ -170,6 +170,40 @@ def test_gate_bus_capacitance_on_every_unit():
 
 
 # ============================================================================
+# Array without bus wiring
+# ============================================================================
+
+def test_committed_devices_netlist_is_current():
+    committed = (ROOT / "netlist" / "clamp_array_devices.spice").read_text()
+    assert committed == gen.devices_netlist()
+
+
+def test_main_writes_the_devices_netlist(tmp_path):
+    path = tmp_path / "clamp_array_devices.spice"
+    assert gen.main([str(path), "--units", "6", "--devices"]) == 0
+    assert path.read_text() == gen.devices_netlist(6)
+
+
+@pytest.mark.parametrize("units", UNIT_COUNTS)
+def test_devices_units_tied_straight_to_the_ports(units):
+    text = gen.devices_netlist(units)
+    assert ports(text, "clamp_array") == ["vdd", "vss", "gate"]
+    pins = unit_pins(text)
+    assert len(pins) == units
+    assert all(unit == {"vdd": "vdd", "vss": "vss", "gate": "gate"} for unit in pins)
+    names = [name for name, _, _, _ in elements(text)]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("units", UNIT_COUNTS)
+def test_devices_netlist_has_no_wiring(units):
+    text = gen.devices_netlist(units)
+    models = {model for _, _, model, _ in elements(text)}
+    assert models == {"clamp_unit"}
+    assert not re.search(r"rparasitic|cparasitic|\bm\s*=", text, re.I)
+
+
+# ============================================================================
 # Bad arguments
 # ============================================================================
 
@@ -177,6 +211,8 @@ def test_gate_bus_capacitance_on_every_unit():
 def test_odd_or_too_few_units_fail(units):
     with pytest.raises(ValueError):
         gen.netlist(units)
+    with pytest.raises(ValueError):
+        gen.devices_netlist(units)
 
 
 @pytest.mark.parametrize("keyword, value", [
