@@ -71,7 +71,7 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/
 	$(PY) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacing rules, measured by the project itself
-rules: $(GDS)
+rules: $(GDS) build/layout/railclamp.gds
 	$(KLAYOUT_PY) layout/rules.py $^
 
 layout-plots: $(DRAWN:%=doc/plots/layout_%.png) doc/plots/layout_railclamp.png

@@ -156,16 +156,29 @@ drawn blocks with the worst figure of that row, from the same `make test`.
 | restorer    | 156.0 x 119.6 | timer on-time, fast mode       | 0.3 to 3 us  | 0.541 us  | ff_hot  |
 | mode_switch | 31.9 x 22.8   | tmrx behind tmr, standard mode | <= 50 mV     | 43.3 mV   | ss_cold |
 
+The whole clamp is also drawn as one macro, cell railclamp (layout/railclamp.tcl,
+307.5 x 384.0 um), with the 16 units abutted in a column and the four control
+blocks beside its gate end. The gate bus is fed from the driver at both ends of
+the column, and the rails are the units' TopMetal1 (VDD) and TopMetal2 (VSS)
+straps. The strap sizes are kept in layout/bus.txt, which the script reads.
+Its configuration, signoff/railclamp_macro.toml, matches the layout against
+netlist/railclamp_devices.spice (the blocks and the array of
+`scripts/gen_clamp_array.py --devices`, without wire loads) and holds one row,
+the settled supply current of the extracted macro in the worst of both modes.
+A `signoff run signoff/railclamp_macro.toml` of 2c395aa passed with zero DRC
+errors, an LVS match and 6.13 nA at tt, 0.486 nA at ss_cold and 870 nA at
+ff_hot, against 5000 nA. The macro has no LEF yet.
+
 The pictures of the layouts are in doc/plots/layout_*.png. The project's own
 rule script (layout/rules.py) finds no LU.b or wide-metal spacing violation in
-any of them.
+any of them, nor in the macro.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
 - `make sim` creates a Python virtual environment in build/venv and installs requirements.txt into it, draws and extracts the five blocks, then runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included) in one call of `signoff sim`, so that the benches share the cores. It prints the rows it judges, and fails if a bench fails or a row is missed or left without a figure.
-- `make test` draws and extracts the five blocks, runs the project's own tests, the layout rule script and the Icarus elaboration of the Verilog blackbox, then `signoff run` on each block's configuration and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
+- `make test` draws and extracts the five blocks and the macro, runs the project's own tests, the layout rule script and the Icarus elaboration of the Verilog blackbox, then `signoff run` on each block's configuration, on the macro's and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
 
 The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment. In a fresh clone of e5f4722, `make setup` and then `make sim` with `PYTHON=/usr/bin/python3` (Python 3.13), no PYTHON_EXE and no other Python on PATH passed, `make sim` in 50 s.
 
@@ -175,7 +188,7 @@ The other targets are listed in the next table.
 
 | Target            | Result |
 |-------------------|--------|
-| make layout       | build/layout/BLOCK.gds from layout/BLOCK.tcl, and build/merged/BLOCK.spice, the extraction that the rows simulate |
+| make layout       | build/layout/BLOCK.gds from layout/BLOCK.tcl, build/merged/BLOCK.spice, the extraction that the rows simulate, and the macro build/layout/railclamp.gds |
 | make rules        | LU.b and the wide-metal spacing rules measured on every drawn GDS by layout/rules.py |
 | make layout-plots | doc/plots/layout_BLOCK.png |
 | make verilog      | elaborates the blackbox netlist/railclamp.v with Icarus, one clamp in each mode (tests/cases/railclamp_top.v); part of make test |
