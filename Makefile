@@ -10,7 +10,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml) signoff/railclamp_macro.toml
 BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
+.PHONY: all setup netlists layout lef layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
 
 all: netlists
 
@@ -70,6 +70,14 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml netlist/%.spice scripts/
 	signoff extract signoff/$*.toml $*
 	$(PY) scripts/merge_fingers.py build/extracted/$*.spice $@
 
+# LEF abstract of the macro, written by Magic from the macro's GDS
+lef: build/lef/railclamp.lef
+
+build/lef/railclamp.lef: build/layout/railclamp.gds layout/lef.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
 # LU.b and the wide-metal spacing rules, measured by the project itself
 rules: $(GDS) build/layout/railclamp.gds
 	$(KLAYOUT_PY) layout/rules.py $^
@@ -107,7 +115,7 @@ crossings: setup netlists layout
 # ============================================================================
 
 # The open items are printed whatever the verdict, then the verdict's status is kept.
-test: setup netlists layout pytest rules verilog
+test: setup netlists layout lef pytest rules verilog
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
 	done; \
