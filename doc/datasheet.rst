@@ -277,10 +277,43 @@ The units abut along their long side, so that the TopMetal1 (VDD) and
 TopMetal2 (VSS) straps of the column form the array bus. The three rail
 capacitor plates lie over the transistors, and the coupling plate to the gate
 sits beyond the end of the transistor row, which widens the unit from 95 to
-124 um. The array is about 124 x 384 um. The
-array and the top level are not drawn yet, so their bus and wiring loads stay
-the estimates of ``scripts/gen_clamp_array.py`` and
-``netlist/railclamp.spice``.
+124 um.
+
+7.1 Macro
+---------
+
+The whole clamp is drawn as one macro, cell ``railclamp``
+(``layout/railclamp.tcl``), 307.5 x 384.0 um. The 16 units are abutted in a
+column, and the driver, restorer, mode_switch and detector are stacked west of
+it, beside the units' gate ends. The gate bus is the units' Metal2 straps,
+fed from the driver at both ends of the column through a Metal4 wire. The
+rails are the units' TopMetal1 (VDD) and TopMetal2 (VSS) straps, 112 um wide,
+which carry 1 A at 8.9 mA/um against the kit's 15 and 16 mA/um DC limits for
+those layers. The strap sizes are kept in ``layout/bus.txt``. The pins of the
+LEF abstract are given in the next table, with their rectangles in um as
+the LEF writes them (its ORIGIN is -0.5, 0).
+
+=====  =========  ===================================  =========
+Pin    Layer      Rectangle (x1, y1, x2, y2)           Use
+=====  =========  ===================================  =========
+VDD    TopMetal1  218.10, 381.02, 244.90, 382.79       power
+VSS    TopMetal2  184.00, 380.00, 308.00, 384.00       ground
+MODE   Metal3     0.50, 197.35, 28.36, 197.65          input
+=====  =========  ===================================  =========
+
+``make lef`` writes the abstract (``build/lef/railclamp.lef``) from the GDS
+with Magic's LEF writer, with every other shape under an obstruction. The
+macro's configuration, ``signoff/railclamp_macro.toml``, matches the layout
+against ``netlist/railclamp_devices.spice`` (the blocks and an array without
+bus resistors), checks the LEF against the layout, and holds the settled
+supply current of the extracted macro to 5000 nA at tt, ss_cold and ff_hot
+(6.13, 0.486 and 870 nA in the ``make test`` of this revision). The rows of
+section 3 still simulate the leaf blocks with the estimated array bus of
+``netlist/clamp_array.spice``. Computing that bus from the drawn straps is not
+done yet.
+
+.. image:: plots/layout_railclamp.png
+
 
 For a digital top level, ``netlist/railclamp.v`` is a Verilog blackbox of
 the clamp with its three pins (VDD and VSS as inout, MODE as input), which

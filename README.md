@@ -51,6 +51,7 @@ The blocks and ports are listed in the next table.
 | clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
 | mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx         | MODE pull-down, decode, two transmission gates and holds |
 | railclamp   | netlist/railclamp.spice   | VDD VSS MODE                            | top level and wire load estimates |
+| railclamp (macro) | layout/railclamp.tcl, netlist/railclamp_devices.spice, netlist/railclamp.v | VDD VSS MODE | the whole clamp drawn as one block, its device netlist for LVS, LEF from make lef, Verilog blackbox |
 
 MODE tied to VDD selects fast mode, for supplies that ramp in 1 us. MODE open or
 tied to VSS selects standard mode. The pull-down on MODE releases once MODE
@@ -165,9 +166,15 @@ Its configuration, signoff/railclamp_macro.toml, matches the layout against
 netlist/railclamp_devices.spice (the blocks and the array of
 `scripts/gen_clamp_array.py --devices`, without wire loads) and holds one row,
 the settled supply current of the extracted macro in the worst of both modes.
-A `signoff run signoff/railclamp_macro.toml` of 2c395aa passed with zero DRC
-errors, an LVS match and 6.13 nA at tt, 0.486 nA at ss_cold and 870 nA at
-ff_hot, against 5000 nA. The macro has no LEF yet.
+`make lef` writes its LEF abstract (build/lef/railclamp.lef) from the GDS with
+Magic's LEF writer, and the configuration's lef check compares it with the
+layout. A planted fault (tests/faults/macro_unit_missing.patch, the column one
+unit short) must fail its LVS. In the `make test` of revision 63c555e,
+`signoff run signoff/railclamp_macro.toml` passed with zero DRC errors, an
+LVS match, the LEF checked, the fault caught and 6.13 nA at tt, 0.486 nA at
+ss_cold and 870 nA at ff_hot, against 5000 nA. The array bus that
+the leaf-block rows simulate is still the estimate of netlist/clamp_array.spice,
+not computed from layout/bus.txt (signoff/pending).
 
 The pictures of the layouts are in doc/plots/layout_*.png. The project's own
 rule script (layout/rules.py) finds no LU.b or wide-metal spacing violation in
