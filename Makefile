@@ -35,11 +35,11 @@ $(VENV)/installed: requirements.txt
 
 netlists: netlist/clamp_array.spice netlist/clamp_array_devices.spice
 
-netlist/clamp_array.spice: scripts/gen_clamp_array.py | setup
+netlist/clamp_array.spice: scripts/gen_clamp_array.py layout/bus.txt | setup
 	$(PY) scripts/gen_clamp_array.py $@
 
 # the array of the macro's LVS schematic, without bus wiring
-netlist/clamp_array_devices.spice: scripts/gen_clamp_array.py | setup
+netlist/clamp_array_devices.spice: scripts/gen_clamp_array.py layout/bus.txt | setup
 	$(PY) scripts/gen_clamp_array.py --devices $@
 
 # ============================================================================

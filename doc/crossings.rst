@@ -30,7 +30,8 @@ pulse_1a, pulse_powered, ontime, release at all six source resistances,
 second_pulse, ramp_fast, glitch, model and ramp_std) at each crossing through
 ``signoff sim signoff/crossings.toml`` without mismatch samples. It was run
 on the extracted blocks of revision 5e0577e, with the coupling capacitor and
-the thick last pull-up, in 3 min 47 s on 8 cores. sf_hot was run the same way
+the thick last pull-up and the array bus estimated before it was computed
+from the drawing, in 3 min 47 s on 8 cores. sf_hot was run the same way
 earlier, missed the start-up rows and is now a corner of the sign-off
 configuration itself, so its figures are in the datasheet.
 

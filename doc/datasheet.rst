@@ -89,8 +89,8 @@ that it names and the corner where that falls. The figures are from the
 whole sign-off run ``signoff run signoff/railclamp.toml`` of this revision,
 the last step of ``make test``, and are rounded to three significant digits.
 Source ``extracted`` means that all five blocks were simulated from their
-extracted layouts, while the array bus and the wiring between the blocks are
-estimated (``netlist/clamp_array.spice``, ``netlist/railclamp.spice``).
+extracted layouts, on the array bus drawn in the macro (section 8), while the
+wiring between the blocks is estimated (``netlist/railclamp.spice``).
 Source ``model`` means that the figure comes from the Python model of
 section 6. Stretch rows are printed and gate nothing.
 
@@ -160,20 +160,20 @@ the on-time the Schmitt trigger on the timer (``trip_b``) gives a reset pulse
 (``rst``) of 17 to 30 ns, which flips the keeper and clears the timer. Nothing
 holds the keeper reset after the pulse. The gate then falls through the
 27 kohm resistor in the source of the driver's last NMOS, against the 12 pF
-coupling that the recovering supply drives into it, from VDD to 0.3 V in 0.52
-to 1.44 us at the corners and source resistances of bench ``release``.
-``detb`` follows the recovering supply with a lag of at most 38.5 mV (behind
+coupling that the recovering supply drives into it, from VDD to 0.3 V in 0.51
+to 1.41 us at the corners and source resistances of bench ``release``.
+``detb`` follows the recovering supply with a lag of at most 38.9 mV (behind
 24 ohm, ss_cold), far below the 0.37 V at which it sets the keeper, and a 2 um
 NMOS on the gate holds the slow path's ``sets`` at VSS for as long as the
 array conducts. The restorer's 40 um gate pull-down lets go as soon as the
 keeper sets and takes hold only after the fall, through a 810 kohm and 4 pF
 delay that the keeper's reset starts. Its drive reaches 0.6 V 0.66 to 4.2 us
-after the trip, when the gate is below 9 mV and ``detb`` lags by under 1 mV,
+after the trip, when the gate is below 8 mV and ``detb`` lags by under 1 mV,
 so the supply has recovered before it takes hold (rows ``gate_hold``; the
 lag at that moment is printed as ``lag_hold_std_v`` and ``lag_hold_fast_v``,
-and at the end of the fall as ``lag_fall_std_v``, at most 2.0 mV). Under the
-20 mismatch samples the lag is at most 40.1 mV and the gate at the onset at
-most 14 mV. All are read from bench ``release`` of the whole sign-off run.
+and at the end of the fall as ``lag_fall_std_v``, at most 2.1 mV). Under the
+20 mismatch samples the lag is at most 40.5 mV and the gate at the onset at
+most 12 mV. All are read from bench ``release`` of the whole sign-off run.
 The recovery of the supply at release is therefore no step that the gate must
 ride out below a fixed level. Until the pull-down takes hold the gate is held
 only through the fall resistor, and the coupling lifts it against the fall,
@@ -229,7 +229,7 @@ blocks. The model has four parts:
   fitted through each block's currents at -40, 27 and 125 C, and the row
   ``model_leak`` holds the largest error against the whole clamp to 25 %.
 - Clamp voltage against current comes from a grid of one unit's drain current
-  over drain and gate voltage, times the unit count, behind the estimated bus.
+  over drain and gate voltage, times the unit count, behind the array bus.
 - The on-time is the timer RC charging to the upper trip of the Schmitt
   trigger.
 - Peak VDD under a pulse is integrated from the rail capacitance and the gate
@@ -308,9 +308,8 @@ against ``netlist/railclamp_devices.spice`` (the blocks and an array without
 bus resistors), checks the LEF against the layout, and holds the settled
 supply current of the extracted macro to 5000 nA at tt, ss_cold and ff_hot
 (6.13, 0.486 and 870 nA in the ``make test`` of this revision). The rows of
-section 3 still simulate the leaf blocks with the estimated array bus of
-``netlist/clamp_array.spice``. Computing that bus from the drawn straps is not
-done yet.
+section 3 simulate the leaf blocks on the array bus that
+``scripts/gen_clamp_array.py`` computes from the same table (section 8).
 
 .. image:: plots/layout_railclamp.png
 
@@ -333,15 +332,38 @@ mode. MODE is tied, never driven by logic.
 8 Integration notes
 ===================
 
+The array bus that the rows of section 3 simulate is computed by
+``scripts/gen_clamp_array.py`` from the straps that the macro draws
+(``layout/bus.txt``), as the kit's largest sheet resistance at 125 C times
+the squares drawn. The VDD and VSS pins sit on the top unit, and the gate
+bus is fed through a stub at the bottom unit and through the Metal4 feed and
+a stub at the top unit. The next table gives the resistors.
+
+============================  =========  =======  ========  ==========
+Part                          Layer      Squares  Ohm/sq    Resistance
+============================  =========  =======  ========  ==========
+VDD strap, per unit pitch     TopMetal1  0.214    0.0288    6.17 mohm
+VSS strap, per unit pitch     TopMetal2  0.214    0.0200    4.29 mohm
+gate straps, per unit pitch   Metal2     24 / 2   0.139     1.67 ohm
+gate stub, each end           Metal2     9.5      0.139     1.32 ohm
+gate feed                     Metal4     180      0.139     25.0 ohm
+============================  =========  =======  ========  ==========
+
+From the pins to the bottom unit VDD sees 92 mohm and VSS 64 mohm. With this
+bus peak_1a reads 2.06 V at ss_hot in the whole sign-off run of this
+revision, against 2.17 V with the earlier estimate of 0.1 ohm per rail behind
+every unit. The wiring between the blocks stays estimated in
+``netlist/railclamp.spice``.
+
 The clamp should be placed next to the VDD and VSS pads that it protects.
 During a discharge the rail resistance between the pad and the clamp is in
 series with the clamp, and every 0.1 ohm of it adds 0.1 V at 1 A to what the
-pad sees. The rows of section 3 hold at the clamp's own pins and include the
-0.1 ohm of each array bus. With the worst peak of 2.17 V (ss_hot), the VDD and
-VSS rails between the pads and the clamp may together add at most 0.63 ohm
-for the pads to stay within 2.8 V. TopMetal2 has at most 14.5 mohm/sq in the
-kit's process specification, so a rail of that layer must be at least a
-twentieth of its length wide.
+pad sees. The rows of section 3 hold at the clamp's own pins. With the worst
+peak of 2.06 V (ss_hot), the VDD and VSS rails between the pads and the clamp
+may together add at most 0.74 ohm for the pads to stay within 2.8 V.
+TopMetal2 has at most 14.5 mohm/sq at room temperature in the kit's process
+specification, so a rail of that layer must be at least a twenty-fifth of its
+length wide.
 
 MODE is meant to be tied, not driven. It is tied to VDD where the supply can
 ramp up in less than 20 us, and left open or tied to VSS otherwise. A change

@@ -28,15 +28,15 @@ Case  Failing case                        Severity  Fix                         
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the rail in   pulse_1a at every corner, with   Met. The coupling capacitor of R23
       rail leaves 0.38 ns between 1 V               the units, one-stage boost PMOS from   t_vdd_1v and t_gate_on printed   replaced the boost: the gate passes 0.6 V
-      and 2.8 V, too short for latch and            ``detb`` to the gate, and a foot NMOS                                   at 0.87 ns (tt) and 0.89 ns (ss_cold),
+      and 2.8 V, too short for latch and            ``detb`` to the gate, and a foot NMOS                                   at 0.86 ns (tt) and 0.87 ns (ss_cold),
       driver                                        that opens the driver's last NMOS                                       before VDD passes 1 V at 0.96 and 0.98 ns.
-                                                    during the edge                                                         Worst peak 2.17 V at ss_hot. The foot NMOS
-                                                                                                                            of the fix was replaced by the slow-fall
-                                                                                                                            resistor of R14.
+                                                    during the edge                                                         Worst peak 2.06 V at ss_hot on the drawn
+                                                                                                                            bus. The foot NMOS of the fix was replaced
+                                                                                                                            by the slow-fall resistor of R14.
 R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer, reworked as   ontime to 30 us in both modes,   Met. refires 0 in ontime, pulse_powered
       release step re-sets the latch and            R9 to R12 describe                     release bench, refires rows at   and release at every corner.
       the clamp chatters unseen                                                            every corner
-R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.67 V and release_tt
+R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.65 V and release_tt
       passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.0061 uA at tt. The fault is caught.
                                                     sources
 R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
@@ -50,8 +50,8 @@ R5    idd start-up rows read the gate     Medium    Peak of the gate over the wh
 R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.67 V (release behind
       timer supply below its working                supply of the timer, vdd_on_min_v      every corner behind up to 24     24 ohm) at the lowest, release met at
       level                                         printed                                ohm                              every corner.
-R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 5.98 % (ss_cold).
-      supply                                        against VDD on a ramping supply        model fault array_half           The fault array_half is caught.
+R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 8.17 % (tt). The
+      supply                                        against VDD on a ramping supply        model fault array_half           fault array_half is caught.
 R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.90 us (ff_hot) to 3.87 us
       standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.073 to 0.157
                                                                                                                             us.
@@ -64,7 +64,7 @@ R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for
       release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  pulse inside the window unclamped. The
       not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         window is gone. The second pulse of
                                                     ss_cold). The timer is cleared                                          pulse_powered, 1 us after the fall, peaks
-                                                    whenever the keeper is reset, so a                                      at most at 2.74 V (sf_hot).
+                                                    whenever the keeper is reset, so a                                      at most at 2.72 V (sf_hot).
                                                     new discharge gets a whole on-time
 R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 9.4 mV in
       the supply's jump at release, so              detector that needs ``tmr``, ``dets``  lockout and dets at the clear    standard mode, where the hold empties
@@ -77,10 +77,10 @@ R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by t
 R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00042 uA at ss_cold
       figure without its prefix                     as_printed                                                              and is judged.
 R14   A second 1 A pulse inside the       High      No window. A reset pulse of 17 to 30   second_pulse, each mode, every   Met. Every second pulse peaks at most at
-      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.35 V (ff_hot, fast mode) and 2.35 V
+      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.36 V (ff_hot, fast mode) and 2.35 V
       V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
-      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.52
-                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.44 us, detb lags by at most 38.5 mV,
+      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.51
+                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.41 us, detb lags by at most 38.9 mV,
                                                     time constants                         release_lag_powered_std          and refires stay 0. The fault is caught.
 R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0069 mA
       reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0070 mA under
@@ -88,7 +88,7 @@ R15   No VDD level can override the       High      No override; the slew-limite
                                                                                            second_pulse                     step at a time point that the source
                                                                                                                             places there.
 R16   A discharge 0.11 us before the      High      Timer hold: while detb lags VDD by a   second_pulse cases 0.11 us       Met. The pulse 0.11 us before the trip
-      timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.86 to 2.15 V (tt to ss_hot). A
+      timer trip finds the keeper set               PMOS threshold, tmr and tmrx are held  before the trip and at the trip  peaks at 1.78 to 2.05 V (tt to ss_hot). A
       and is released under 1 A                     at VSS, so the on-time counts from                                      schematic run at tt with the hold left
                                                     the last discharge                                                      out, on an earlier revision, gave the same
                                                                                                                             peak and firings, because the slow fall
@@ -102,17 +102,17 @@ R17   A footed gate pull-down breaks the  High      The 40 um pull-down is drive
                                                     lets go at once when the keeper sets                                    mV when the pull-down's drive reaches 0.6
                                                     and takes hold after the fall                                           V.
 R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
-      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.47 % (ss_hot). The coupling capacitor
+      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.67 % (ss_hot). The coupling capacitor
       floor does not fit the model from             its own temperature term in the model  signoff/char.toml                and thick pull-up of R20 to R23 meet both
-      -40 C                                                                                (doc/stretch.rst)                stretch rows (876 nA, 3.13 V).
+      -40 C                                                                                (doc/stretch.rst)                stretch rows (876 nA, 2.91 V).
 R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 43 s at ss_cold and 44 to 49 s a
       worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          mismatch sample, in the fresh-clone run of
       time                                          trip, fall and lockout, and each of                                     .ci/run with every core busy
                                                     the six cases then runs alone                                           (doc/profile.rst).
 R20   The coupling lengthens the slow     High      Fall resistor 40 to 27 kohm and the    release rows at every corner     Met. Behind 0.2 to 24 ohm at every corner
-      fall past the pull-down's onset,              pull-down's delay capacitor 2 to 4     behind 0.2 to 24 ohm, with       the detb lag is at most 38.5 mV (40.1 mV
+      fall past the pull-down's onset,              pull-down's delay capacitor 2 to 4     behind 0.2 to 24 ohm, with       the detb lag is at most 38.9 mV (40.5 mV
       so the pull-down ends the recovery            pF, sized together; a 2 um NMOS on     mismatch samples; onset figures  under mismatch), refires 0, and the gate
-      (release_lag, refires)                        the gate holds sets at VSS while the   at ff_hot and ff_hot_rcmax       is below 9 mV (14 mV under mismatch) when
+      (release_lag, refires)                        the gate holds sets at VSS while the   at ff_hot and ff_hot_rcmax       is below 8 mV (12 mV under mismatch) when
                                                     array conducts; release prints the     behind 24 ohm                    the pull-down takes hold, 0.66 to 4.2 us
                                                     gate and the detb lag at the pull-                                      after the trip, with detb under 1 mV
                                                     down's onset and at the end of the                                      behind VDD. The first cut refired 3 times
@@ -128,9 +128,9 @@ R22   The release-step line of the        Medium    The line now bounds the reco
                                                     through the fall resistor until the
                                                     pull-down takes hold
 R23   The evidence for the coupling came  Medium    Cc chosen from a sweep without the     bench coupling of                Met. 12 pF in the units chosen; peak_vf
-      from a clamp that kept its boost              boost at 6, 12 and 20 pF, each in the  signoff/char.toml at             3.13 V at ss_hot on the extracted blocks,
-      (stretch peak_vf)                             units and beside the driver            ff_hot_rcmax, ss_hot, ss_cold    under the 3.3 V stretch row.
-                                                                                           and sf_hot (doc/stretch.rst
+      from a clamp that kept its boost              boost at 6, 12 and 20 pF, each in the  signoff/char.toml at             2.91 V at ss_hot on the extracted blocks
+      (stretch peak_vf)                             units and beside the driver            ff_hot_rcmax, ss_hot, ss_cold    and the drawn bus, under the 3.3 V stretch
+                                                                                           and sf_hot (doc/stretch.rst      row.
                                                                                            section 5)
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 
@@ -149,7 +149,7 @@ after the lockout has cleared.
 
 The crossings run of the boost-free clamp found the powered 1 A pulse at
 2.805 V at fs_hot, 5 mV over the function row at a corner that the sign-off
-run does not hold, where the sign-off corners keep 50 mV. The powered clamp
+run does not hold, where the sign-off corners keep 70 mV on the drawn bus. The powered clamp
 now waits for the keeper to set, and a restorer drawn with less wiring on
 ``on`` cured it but broke the lockout latch at the on-state supply, so it was
 not kept (doc/failures.rst, entries 32 to 34). This stays open.

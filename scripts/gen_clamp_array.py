@@ -2,66 +2,132 @@
 # ----------------------------------------------------------------------------
 # gen_clamp_array.py  types out the clamp array netlist
 # ----------------------------------------------------------------------------
-"""Write netlist/clamp_array.spice: N clamp units on estimated bus wiring.
+"""Write netlist/clamp_array.spice: N clamp units on the bus of the macro.
 
-The units sit in a row. VDD and VSS reach each unit through its own branch of
-the TopMetal2 bus, and the gate bus runs along the row, fed in its middle.
-With --devices the units are tied straight to VDD, VSS and gate, which is the
+The units sit in a column, as layout/railclamp.tcl draws them. Their own
+TopMetal1 (VDD) and TopMetal2 (VSS) straps form the rails, with the pins on
+the top unit, and their Metal2 gate straps form the gate bus, fed through a
+short stub at the bottom unit and through the Metal4 feed and a stub at the
+top unit. Every resistor is the sheet resistance times the squares of the
+straps in layout/bus.txt, the table that the macro script draws from. With
+--devices the units are tied straight to VDD, VSS and gate, which is the
 array that the drawn macro is matched against.
 """
 
 import argparse
 import sys
+from pathlib import Path
 
-UNITS = 16
-RAIL_OHM = 0.1           # VDD or VSS bus, all branches in parallel
-GATE_SEGMENT_OHM = 0.8   # Metal2 gate bus between two units
-GATE_SEGMENT_FF = 30.0   # gate bus capacitance per unit pitch
+ROOT = Path(__file__).resolve().parents[1]
+BUS_TABLE = ROOT / "layout" / "bus.txt"
+BUS_ROWS = ("vdd_strap", "vss_strap", "gate_strap", "gate_feed", "gate_stub")
+
+# Largest sheet resistance of the kit's process specification, in mohm/sq,
+# and its temperature coefficient in ppm/K, taken at 125 C, where peak_1a is
+# judged (ss_hot). The specification gives them at room temperature, 25 C.
+SHEET_MOHM = {"Metal2": 103.0, "Metal4": 103.0, "TopMetal1": 21.0, "TopMetal2": 14.5}
+TC_PPM = {"Metal2": 3500.0, "Metal4": 3500.0, "TopMetal1": 3700.0, "TopMetal2": 3800.0}
+TEMP_C = 125.0
+TEMP_REF_C = 25.0
 
 
-def netlist(units=UNITS, rail_ohm=RAIL_OHM, gate_ohm=GATE_SEGMENT_OHM,
-            gate_ff=GATE_SEGMENT_FF):
-    if units < 2 or units % 2:
-        raise ValueError(f"units must be even and at least 2, got {units}")
-    if rail_ohm <= 0 or gate_ohm <= 0 or gate_ff < 0:
-        raise ValueError("bus estimates must be positive")
-    branch = rail_ohm * units
-    middle = units // 2
+def read_bus(path=BUS_TABLE):
+    """The rows of the bus table by name: layer, width, length and count."""
+    rows = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 fields, got {line!r}")
+        name, layer = fields[:2]
+        try:
+            width, length, count = float(fields[2]), float(fields[3]), int(fields[4])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+        if layer not in SHEET_MOHM:
+            raise ValueError(f"{path}:{number}: no sheet resistance for {layer}")
+        if width <= 0 or length <= 0 or count < 1:
+            raise ValueError(f"{path}:{number}: sizes must be positive, got {line!r}")
+        if name in rows:
+            raise ValueError(f"{path}:{number}: {name} given twice")
+        rows[name] = {"layer": layer, "width": width, "length": length, "count": count}
+    missing = [name for name in BUS_ROWS if name not in rows]
+    if missing:
+        raise ValueError(f"{path}: no row for {', '.join(missing)}")
+    return rows
+
+
+def sheet_ohm(layer):
+    return SHEET_MOHM[layer] * 1e-3 * (1 + TC_PPM[layer] * 1e-6 * (TEMP_C - TEMP_REF_C))
+
+
+def strap_ohm(row, parallel=1):
+    """One strap of a row, or that many of them side by side."""
+    return sheet_ohm(row["layer"]) * row["length"] / row["width"] / parallel
+
+
+def resistances(bus):
+    """Resistor values of the array netlist, from the drawn straps."""
+    units = bus["vdd_strap"]["count"]
+    if bus["vss_strap"]["count"] != units or bus["gate_strap"]["count"] % units:
+        raise ValueError("the strap counts do not give one unit per strap")
+    return {
+        "units": units,
+        "vdd_segment": strap_ohm(bus["vdd_strap"]),
+        "vss_segment": strap_ohm(bus["vss_strap"]),
+        "gate_segment": strap_ohm(bus["gate_strap"], bus["gate_strap"]["count"] // units),
+        "stub": strap_ohm(bus["gate_stub"]),
+        "feed": strap_ohm(bus["gate_feed"]),
+    }
+
+
+def netlist(bus=None):
+    values = resistances(read_bus() if bus is None else bus)
+    units = values["units"]
+    if units < 2:
+        raise ValueError(f"at least 2 units, got {units}")
+    top = units - 1
+
+    def rail(name, index):
+        return name if index == top else f"{name.lower()}{index}"
+
     lines = [
         "* " + "-" * 76,
-        "* clamp_array.spice  clamp units on estimated bus wiring",
+        "* clamp_array.spice  clamp units on the drawn bus of the macro",
         "* " + "-" * 76,
-        f"* Generated by scripts/gen_clamp_array.py (units={units}); do not edit.",
+        f"* Generated by scripts/gen_clamp_array.py from layout/bus.txt (units={units}); do not edit.",
         "",
         ".subckt clamp_array VDD VSS gate",
         "",
-        "* units",
+        "* units, the pins on the top one",
     ]
     for index in range(units):
-        lines.append(f"xunit{index:<3d} vdd{index} vss{index} g{index} clamp_unit")
+        lines.append(f"xunit{index:<3d} {rail('VDD', index)} {rail('VSS', index)} "
+                     f"g{index} clamp_unit")
 
-    lines += ["", "* rail branches"]
-    for index in range(units):
-        lines.append(f"xrvdd{index:<3d} VDD vdd{index} Rparasitic r={branch:g}")
-        lines.append(f"xrvss{index:<3d} VSS vss{index} Rparasitic r={branch:g}")
+    lines += ["", "* rail straps between neighbouring units"]
+    for index in range(top):
+        for name in ("VDD", "VSS"):
+            ohm = values[f"{name.lower()}_segment"]
+            lines.append(f"xr{name.lower()}{index:<4d} {rail(name, index)} {rail(name, index + 1)} "
+                         f"Rparasitic r={ohm:.6g}")
 
-    lines += ["", "* gate bus, fed between the two middle units"]
-    lines.append(f"xrgl     gate g{middle - 1} Rparasitic r={gate_ohm / 2:g}")
-    lines.append(f"xrgr     gate g{middle} Rparasitic r={gate_ohm / 2:g}")
-    for index in range(middle - 1):
-        lines.append(f"xrg{index:<5d} g{index} g{index + 1} Rparasitic r={gate_ohm:g}")
-    for index in range(middle, units - 1):
-        lines.append(f"xrg{index:<5d} g{index} g{index + 1} Rparasitic r={gate_ohm:g}")
-    for index in range(units):
-        lines.append(f"xcg{index:<5d} g{index} VSS cparasitic c={gate_ff:g}f")
+    lines += ["", "* gate straps, and the feed to both ends"]
+    for index in range(top):
+        lines.append(f"xrg{index:<5d} g{index} g{index + 1} Rparasitic r={values['gate_segment']:.6g}")
+    lines.append(f"xrgstub0 gate g0 Rparasitic r={values['stub']:.6g}")
+    lines.append(f"xrgfeed  gate gfeed Rparasitic r={values['feed']:.6g}")
+    lines.append(f"xrgstub1 gfeed g{top} Rparasitic r={values['stub']:.6g}")
 
     lines += ["", ".ends clamp_array", ""]
     return "\n".join(lines)
 
 
-def devices_netlist(units=UNITS):
-    if units < 2 or units % 2:
-        raise ValueError(f"units must be even and at least 2, got {units}")
+def devices_netlist(units):
+    if units < 2:
+        raise ValueError(f"at least 2 units, got {units}")
     lines = [
         "* " + "-" * 76,
         "* clamp_array_devices.spice  clamp units without bus wiring",
@@ -81,11 +147,13 @@ def devices_netlist(units=UNITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--units", type=int, default=UNITS)
+    parser.add_argument("--bus", default=str(BUS_TABLE), help="bus table of the macro")
     parser.add_argument("--devices", action="store_true",
                         help="units tied straight to the ports, no bus wiring")
     args = parser.parse_args(argv)
-    text = devices_netlist(args.units) if args.devices else netlist(args.units)
+    bus = read_bus(args.bus)
+    units = bus["vdd_strap"]["count"]
+    text = devices_netlist(units) if args.devices else netlist(bus)
     with open(args.output, "w") as handle:
         handle.write(text)
     return 0

@@ -16,7 +16,7 @@ spec = importlib.util.spec_from_file_location(
 gen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gen)
 
-UNIT_COUNTS = [2, 4, 6, gen.UNITS, 32]
+UNIT_COUNTS = [2, 4, 6, 16, 32]
 
 # ============================================================================
 # Netlist reading (ngspice node and element names are case-insensitive)
@@ -82,6 +82,67 @@ def distances(edges, source):
 
 
 # ============================================================================
+# Bus table
+# ============================================================================
+
+BUS = gen.read_bus()
+
+
+def bus_with(**rows):
+    """The committed table with some rows replaced, a row being a dict."""
+    table = {name: dict(row) for name, row in BUS.items()}
+    for name, row in rows.items():
+        table[name].update(row)
+    return table
+
+
+def table_text(rows):
+    return "\n".join(f"{name} {row['layer']} {row['width']} {row['length']} {row['count']}"
+                     for name, row in rows.items()) + "\n"
+
+
+def test_committed_table_has_every_row():
+    assert set(gen.BUS_ROWS) <= set(BUS)
+    assert BUS["vdd_strap"]["count"] == 16
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("gate_feed", "# gate_feed", 1), "no row for gate_feed"),
+    (lambda text: text.replace("TopMetal1", "nokit", 1), "no sheet resistance"),
+    (lambda text: text + "vdd_strap TopMetal1 1 1 1\n", "given twice"),
+    (lambda text: text + "extra Metal2 1.0\n", "expected 5 fields"),
+    (lambda text: text + "extra Metal2 one 1 1\n", "not a number"),
+    (lambda text: text + "extra Metal2 0 1 1\n", "must be positive"),
+])
+def test_garbled_table_raises(tmp_path, edit, message):
+    path = tmp_path / "bus.txt"
+    path.write_text(edit(table_text(BUS)))
+    with pytest.raises(ValueError, match=message):
+        gen.read_bus(path)
+
+
+def test_sheet_resistance_at_125_c():
+    # 21 mohm/sq at 25 C, 3700 ppm/K
+    assert gen.sheet_ohm("TopMetal1") == pytest.approx(0.021 * 1.37, rel=1e-9)
+    assert gen.sheet_ohm("Metal2") == pytest.approx(0.103 * 1.35, rel=1e-9)
+
+
+def test_resistors_are_the_squares_drawn():
+    values = gen.resistances(BUS)
+    assert values["vdd_segment"] == pytest.approx(0.021 * 1.37 * 24.0 / 112.0, rel=1e-9)
+    assert values["vss_segment"] == pytest.approx(0.0145 * 1.38 * 24.0 / 112.0, rel=1e-9)
+    # two gate straps a unit, side by side
+    assert values["gate_segment"] == pytest.approx(0.103 * 1.35 * 24.0 / 2, rel=1e-9)
+    assert values["stub"] == pytest.approx(0.103 * 1.35 * 9.5, rel=1e-9)
+    assert values["feed"] == pytest.approx(0.103 * 1.35 * 180.0, rel=1e-9)
+
+
+def test_strap_counts_that_do_not_match_the_units_raise():
+    with pytest.raises(ValueError, match="one unit per strap"):
+        gen.resistances(bus_with(vss_strap={"count": 15}))
+
+
+# ============================================================================
 # Committed netlist
 # ============================================================================
 
@@ -92,8 +153,8 @@ def test_committed_netlist_is_current():
 
 def test_main_writes_the_netlist(tmp_path):
     path = tmp_path / "clamp_array.spice"
-    assert gen.main([str(path), "--units", "6"]) == 0
-    assert path.read_text() == gen.netlist(6)
+    assert gen.main([str(path)]) == 0
+    assert path.read_text() == gen.netlist()
 
 
 # ============================================================================
@@ -102,71 +163,51 @@ def test_main_writes_the_netlist(tmp_path):
 
 @pytest.mark.parametrize("units", UNIT_COUNTS)
 def test_ports_and_unique_names(units):
-    text = gen.netlist(units)
+    text = gen.netlist(bus_with(vdd_strap={"count": units}, vss_strap={"count": units},
+                                gate_strap={"count": 2 * units}))
     assert ports(text, "clamp_array") == ["vdd", "vss", "gate"]
     names = [name for name, _, _, _ in elements(text)]
     assert len(names) == len(set(names))
-
-
-@pytest.mark.parametrize("units", UNIT_COUNTS)
-def test_unit_count_and_no_multiplier(units):
-    text = gen.netlist(units)
     assert len(unit_pins(text)) == units
-    assert len(re.findall(r"\bclamp_unit\b", text.split(".subckt", 1)[1])) == units
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
-@pytest.mark.parametrize("rail_ohm", [gen.RAIL_OHM, 0.05, 0.25])
 @pytest.mark.parametrize("units", UNIT_COUNTS)
-def test_each_unit_has_its_own_rail_branches(units, rail_ohm):
-    text = gen.netlist(units, rail_ohm=rail_ohm)
+def test_rails_are_a_ladder_from_the_top_unit(units):
+    bus = bus_with(vdd_strap={"count": units}, vss_strap={"count": units},
+                   gate_strap={"count": 2 * units})
+    text = gen.netlist(bus)
+    values = gen.resistances(bus)
     edges = resistors(text)
-    for rail in ("vdd", "vss"):
-        branches = []
-        for pins in unit_pins(text):
-            node = pins[rail]
-            assert node != rail, "unit tied straight to the rail"
-            touching = [edge for edge in edges if node in edge[:2]]
-            assert len(touching) == 1, f"{node}: {touching}"
-            a, b, r = touching[0]
-            assert {a, b} == {rail, node}
-            assert r == pytest.approx(units * rail_ohm, rel=1e-5)
-            branches.append(r)
-        assert len(set(pins[rail] for pins in unit_pins(text))) == units
-        parallel = 1 / sum(1 / r for r in branches)
-        assert parallel == pytest.approx(rail_ohm, rel=1e-5)
-
-
-@pytest.mark.parametrize("units", UNIT_COUNTS)
-def test_gate_ladder_reaches_every_unit(units):
-    text = gen.netlist(units, gate_ohm=0.8)
-    edges = resistors(text)
-    gate_edges = [edge for edge in edges if "vdd" not in edge[:2] and "vss" not in edge[:2]]
-    reach = distances(gate_edges, "gate")
     pins = unit_pins(text)
-    gates = [unit["gate"] for unit in pins]
+    for rail in ("vdd", "vss"):
+        assert pins[-1][rail] == rail, "the pins are on the top unit"
+        reach = distances([edge for edge in edges if edge[0].startswith(rail)
+                           or edge[1].startswith(rail)], rail)
+        for index, unit in enumerate(pins):
+            steps = units - 1 - index
+            assert reach[unit[rail]] == pytest.approx(steps * values[f"{rail}_segment"], rel=1e-5)
+
+
+@pytest.mark.parametrize("units", UNIT_COUNTS)
+def test_gate_bus_reaches_every_unit_from_both_ends(units):
+    bus = bus_with(vdd_strap={"count": units}, vss_strap={"count": units},
+                   gate_strap={"count": 2 * units})
+    text = gen.netlist(bus)
+    values = gen.resistances(bus)
+    edges = resistors(text)
+    gate_edges = [edge for edge in edges if not {"vdd", "vss"} & {edge[0][:3], edge[1][:3]}]
+    reach = distances(gate_edges, "gate")
+    gates = [unit["gate"] for unit in unit_pins(text)]
     assert len(set(gates)) == units
-    for node in gates:
-        assert node in reach, f"{node} not on the gate bus"
-    # the gate bus does not touch a rail or a unit's rail pin
-    rail_nodes = {"vdd", "vss"} | {unit[p] for unit in pins for p in ("vdd", "vss")}
+    assert all(node in reach for node in gates)
+    rail_nodes = {"vdd", "vss"} | {unit[p] for unit in unit_pins(text) for p in ("vdd", "vss")}
     assert not rail_nodes & set(distances(edges, "gate"))
-    # a ladder fed in the middle: half a segment to the two middle units,
-    # one more segment per unit further out, and no loops
-    assert len(gate_edges) == units
-    middle = units // 2
-    for index, node in enumerate(gates):
-        steps = (middle - 1 - index) if index < middle else (index - middle)
-        assert reach[node] == pytest.approx(0.4 + 0.8 * steps, rel=1e-6), node
-
-
-def test_gate_bus_capacitance_on_every_unit():
-    text = gen.netlist(8, gate_ff=30.0)
-    caps = [(nodes, params["c"]) for _, nodes, model, params in elements(text)
-            if model == "cparasitic"]
-    gates = {unit["gate"] for unit in unit_pins(text)}
-    assert {nodes[0] for nodes, _ in caps} == gates
-    assert all(nodes[1] == "vss" and c == "30f" for nodes, c in caps)
+    # straps between units, a stub at the bottom, the feed and a stub at the top
+    assert len(gate_edges) == units - 1 + 3
+    assert reach[gates[0]] == pytest.approx(values["stub"], rel=1e-5)
+    top = [edge for edge in gate_edges if gates[-1] in edge[:2] and "gfeed" in edge[:2]]
+    assert len(top) == 1 and top[0][2] == pytest.approx(values["stub"], rel=1e-5)
 
 
 # ============================================================================
@@ -175,13 +216,13 @@ def test_gate_bus_capacitance_on_every_unit():
 
 def test_committed_devices_netlist_is_current():
     committed = (ROOT / "netlist" / "clamp_array_devices.spice").read_text()
-    assert committed == gen.devices_netlist()
+    assert committed == gen.devices_netlist(16)
 
 
 def test_main_writes_the_devices_netlist(tmp_path):
     path = tmp_path / "clamp_array_devices.spice"
-    assert gen.main([str(path), "--units", "6", "--devices"]) == 0
-    assert path.read_text() == gen.devices_netlist(6)
+    assert gen.main([str(path), "--devices"]) == 0
+    assert path.read_text() == gen.devices_netlist(16)
 
 
 @pytest.mark.parametrize("units", UNIT_COUNTS)
@@ -207,17 +248,13 @@ def test_devices_netlist_has_no_wiring(units):
 # Bad arguments
 # ============================================================================
 
-@pytest.mark.parametrize("units", [-2, 0, 1, 3, 15])
-def test_odd_or_too_few_units_fail(units):
-    with pytest.raises(ValueError):
-        gen.netlist(units)
+@pytest.mark.parametrize("units", [-2, 0, 1])
+def test_too_few_units_fail(units):
     with pytest.raises(ValueError):
         gen.devices_netlist(units)
 
 
-@pytest.mark.parametrize("keyword, value", [
-    ("rail_ohm", 0.0), ("rail_ohm", -0.1), ("gate_ohm", 0.0), ("gate_ohm", -0.8),
-])
-def test_non_positive_resistance_fails(keyword, value):
-    with pytest.raises(ValueError):
-        gen.netlist(**{keyword: value})
+def test_one_unit_in_the_table_fails():
+    with pytest.raises(ValueError, match="at least 2 units"):
+        gen.netlist(bus_with(vdd_strap={"count": 1}, vss_strap={"count": 1},
+                             gate_strap={"count": 2}))

@@ -48,7 +48,7 @@ The blocks and ports are listed in the next table.
 | restorer    | netlist/restorer.spice    | VDD VSS on on_b gate tmr tmrx dets sets detb | keeper latch with capacitive preset, timer with hold, Schmitt trigger, reset pulse, lockout and hold of sets while the array conducts, delayed gate pull-down |
 | driver      | netlist/driver.spice      | VDD VSS on detb gate                    | four-stage taper with a thick-oxide last pull-up, slow-fall resistor, gate hold resistor |
 | clamp_unit  | netlist/clamp_unit.spice  | VDD VSS gate                            | 400 um of sg13_hv_nmos, 1.75 pF of cap_cmim across the rail and 0.75 pF from VDD to the gate |
-| clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on estimated bus wiring, typed out by scripts/gen_clamp_array.py |
+| clamp_array | netlist/clamp_array.spice | VDD VSS gate                            | 16 units on the bus drawn in the macro, typed out by scripts/gen_clamp_array.py |
 | mode_switch | netlist/mode_switch.spice | VDD VSS MODE dets sets tmr tmrx         | MODE pull-down, decode, two transmission gates and holds |
 | railclamp   | netlist/railclamp.spice   | VDD VSS MODE                            | top level and wire load estimates |
 | railclamp (macro) | layout/railclamp.tcl, netlist/railclamp_devices.spice, netlist/railclamp.v | VDD VSS MODE | the whole clamp drawn as one block, its device netlist for LVS, LEF from make lef, Verilog blackbox |
@@ -65,8 +65,9 @@ are from the whole sign-off run `signoff run signoff/railclamp.toml` of this
 revision (the last step of `make test`), read from
 build/signoff/railclamp/spec/values.csv, and rounded to three digits as in
 doc/generated/rows.rst. Every block is simulated from its extracted layout
-(capacitance only, fingers joined by scripts/merge_fingers.py); the array bus
-and the wiring between blocks stay estimated in netlist/clamp_array.spice and
+(capacitance only, fingers joined by scripts/merge_fingers.py). The array bus
+of netlist/clamp_array.spice is computed from the straps that the macro
+draws (layout/bus.txt), and the wiring between blocks stays estimated in
 netlist/railclamp.spice. Source `model` marks the figures of the Python model,
 from the bench `model`, which fits the model to block simulations at each
 corner and runs the whole clamp under the pulse of pulse_1a beside it. Rows
@@ -82,27 +83,27 @@ first-order rerun.
 
 | Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status      |
 |-----------------------------------|----------|------|----------|-----------------------|-----------|-------------|
-| idd_typ_std                       | <= 200   | nA   | 6.10     | tt                    | extracted | met         |
+| idd_typ_std                       | <= 200   | nA   | 6.09     | tt                    | extracted | met         |
 | idd_typ_fast                      | <= 200   | nA   | 5.54     | tt                    | extracted | met         |
 | idd_hot_std                       | <= 5000  | nA   | 876      | ff_hot_rcmax          | extracted | met         |
 | idd_hot_fast                      | <= 5000  | nA   | 868      | ff_hot_rcmax          | extracted | met         |
 | idd_hot_std_stretch               | <= 1000  | nA   | 876      | ff_hot_rcmax          | extracted | stretch met |
 | idd_hot_fast_stretch              | <= 1000  | nA   | 868      | ff_hot_rcmax          | extracted | stretch met |
-| peak_1a_std                       | <= 2.8   | V    | 2.17     | ss_hot                | extracted | met         |
-| peak_1a_fast                      | <= 2.8   | V    | 2.17     | ss_hot                | extracted | met         |
-| peak_vf_std                       | <= 3.3   | V    | 3.13     | ss_hot                | extracted | stretch met |
-| peak_vf_fast                      | <= 3.3   | V    | 3.13     | ss_hot                | extracted | stretch met |
-| ontime_fast                       | 0.3 to 3 | us   | 2.62     | ss_cold               | extracted | met         |
+| peak_1a_std                       | <= 2.8   | V    | 2.06     | ss_hot                | extracted | met         |
+| peak_1a_fast                      | <= 2.8   | V    | 2.06     | ss_hot                | extracted | met         |
+| peak_vf_std                       | <= 3.3   | V    | 2.91     | ss_hot                | extracted | stretch met |
+| peak_vf_fast                      | <= 3.3   | V    | 2.92     | ss_hot                | extracted | stretch met |
+| ontime_fast                       | 0.3 to 3 | us   | 2.60     | ss_cold               | extracted | met         |
 | ontime_std                        | 1 to 10  | us   | 2.00     | ff_hot                | extracted | met         |
-| ramp_fast                         | <= 1     | mA   | 0.325    | ss_cold               | extracted | met         |
-| ramp_fast_mismatch                | <= 1     | mA   | 0.193    | tt sample 19          | extracted | met         |
-| function_tt                       | <= 2.8   | V    | 2.67     | tt                    | extracted | met         |
+| ramp_fast                         | <= 1     | mA   | 0.330    | ss_cold               | extracted | met         |
+| ramp_fast_mismatch                | <= 1     | mA   | 0.195    | tt sample 19          | extracted | met         |
+| function_tt                       | <= 2.8   | V    | 2.65     | tt                    | extracted | met         |
 | release_tt                        | <= 0.2   | uA   | 0.00610  | tt                    | extracted | met         |
-| function                          | <= 2.8   | V    | 2.75     | sf_hot                | extracted | met         |
+| function                          | <= 2.8   | V    | 2.73     | sf_hot                | extracted | met         |
 | release                           | <= 5     | uA   | 0.876    | ff_hot_rcmax          | extracted | met         |
 | startup_std                       | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
 | startup_fast                      | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
-| model_peak_1a                     | <= 10    | %    | 5.98     | ss_cold               | model     | met         |
+| model_peak_1a                     | <= 10    | %    | 8.17     | tt                    | model     | met         |
 | refires_ontime_fast               | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_ontime_std                | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_powered                   | <= 0     |      | 0        | every run             | extracted | met         |
@@ -110,37 +111,37 @@ first-order rerun.
 | refires_release_fast              | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_release_std_mismatch      | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_release_fast_mismatch     | <= 0     |      | 0        | every run             | extracted | met         |
-| release_lag_std                   | <= 150   | mV   | 38.5     | ss_cold rsrc=24       | extracted | met         |
-| release_lag_fast                  | <= 150   | mV   | 38.4     | ss_cold rsrc=24       | extracted | met         |
-| release_lag_powered_std           | <= 150   | mV   | 38.5     | ss_cold rsrc=24       | extracted | met         |
-| release_lag_powered_fast          | <= 150   | mV   | 38.4     | ss_cold rsrc=24       | extracted | met         |
-| gate_fall_std                     | >= 0.29  | us   | 1.39     | ss_cold rsrc=8        | extracted | met         |
-| gate_fall_fast                    | >= 0.29  | us   | 1.39     | ss_cold rsrc=8        | extracted | met         |
-| gate_hold_std                     | <= 0.1   | V    | 0.00869  | ss_cold rsrc=24       | extracted | met         |
-| gate_hold_fast                    | <= 0.1   | V    | 0.00868  | ss_cold rsrc=24       | extracted | met         |
-| second_pulse_std                  | <= 2.8   | V    | 2.74     | sf_hot                | extracted | met         |
-| second_pulse_fast                 | <= 2.8   | V    | 2.74     | sf_hot                | extracted | met         |
-| pulse_sweep_std                   | <= 2.8   | V    | 2.28     | sf_hot                | extracted | met         |
+| release_lag_std                   | <= 150   | mV   | 38.9     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_fast                  | <= 150   | mV   | 38.8     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_powered_std           | <= 150   | mV   | 38.9     | ss_cold rsrc=24       | extracted | met         |
+| release_lag_powered_fast          | <= 150   | mV   | 38.8     | ss_cold rsrc=24       | extracted | met         |
+| gate_fall_std                     | >= 0.29  | us   | 1.36     | ss_cold rsrc=8        | extracted | met         |
+| gate_fall_fast                    | >= 0.29  | us   | 1.36     | ss_cold rsrc=8        | extracted | met         |
+| gate_hold_std                     | <= 0.1   | V    | 0.00758  | ss_cold rsrc=24       | extracted | met         |
+| gate_hold_fast                    | <= 0.1   | V    | 0.00765  | ss_cold rsrc=24       | extracted | met         |
+| second_pulse_std                  | <= 2.8   | V    | 2.72     | sf_hot                | extracted | met         |
+| second_pulse_fast                 | <= 2.8   | V    | 2.72     | sf_hot                | extracted | met         |
+| pulse_sweep_std                   | <= 2.8   | V    | 2.26     | sf_hot                | extracted | met         |
 | pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_fast                  | <= 2.8   | V    | 2.35     | ff_hot                | extracted | met         |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.36     | ff_hot                | extracted | met         |
 | pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.18     | ff_hot_rcmax sample 3 | extracted | met         |
+| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.17     | ff_hot_rcmax sample 3 | extracted | met         |
 | pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met         |
 | pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.35     | ff_hot_rcmax sample 5 | extracted | met         |
 | pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run             | extracted | met         |
-| on_peak                           | <= 100   | mV   | 42.7     | ss_cold               | extracted | met         |
+| on_peak                           | <= 100   | mV   | 42.6     | ss_cold               | extracted | met         |
 | glitch_step_fast                  | <= 1     | mA   | 0.00682  | ff_hot_rcmax          | extracted | met         |
 | glitch_step_std                   | <= 1     | mA   | 0.00694  | ff_hot_rcmax          | extracted | met         |
 | glitch_step_fast_mismatch         | <= 1     | mA   | 0.00677  | ff_hot sample 16      | extracted | met         |
-| glitch_step_std_mismatch          | <= 1     | mA   | 0.00696  | ff_hot sample 19      | extracted | met         |
-| glitch_brown_fast                 | <= 1     | mA   | 0.131    | ss_cold               | extracted | met         |
-| glitch_brown_std                  | <= 1     | mA   | 0.00533  | ss_cold               | extracted | met         |
+| glitch_step_std_mismatch          | <= 1     | mA   | 0.00697  | ff_hot sample 19      | extracted | met         |
+| glitch_brown_fast                 | <= 1     | mA   | 0.133    | ss_cold               | extracted | met         |
+| glitch_brown_std                  | <= 1     | mA   | 0.00534  | ss_cold               | extracted | met         |
 | glitch_mode_up                    | <= 1     | mA   | 0.0210   | ss_cold               | extracted | met         |
-| glitch_mode_down                  | <= 1     | mA   | 0.0993   | ff_hot                | extracted | met         |
-| glitch_mode_release               | <= 1     | mA   | 4.34e-05 | ss_cold               | extracted | met         |
-| model_leak                        | <= 25    | %    | 3.47     | ss_hot                | model     | met         |
-| model_peak_std                    | <= 2.8   | V    | 2.28     | ss_hot                | model     | met         |
-| model_peak_fast                   | <= 2.8   | V    | 2.28     | ss_hot                | model     | met         |
+| glitch_mode_down                  | <= 1     | mA   | 0.0999   | ff_hot                | extracted | met         |
+| glitch_mode_release               | <= 1     | mA   | 4.35e-05 | ss_cold               | extracted | met         |
+| model_leak                        | <= 25    | %    | 3.67     | ss_hot                | model     | met         |
+| model_peak_std                    | <= 2.8   | V    | 2.11     | sf_hot                | model     | met         |
+| model_peak_fast                   | <= 2.8   | V    | 2.11     | sf_hot                | model     | met         |
 | ramp_std                          | <= 20    | us   | 3.87     | ff_hot_rcmax          | extracted | met         |
 | ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met         |
 
@@ -172,9 +173,10 @@ layout. A planted fault (tests/faults/macro_unit_missing.patch, the column one
 unit short) must fail its LVS. In the `make test` of revision 63c555e,
 `signoff run signoff/railclamp_macro.toml` passed with zero DRC errors, an
 LVS match, the LEF checked, the fault caught and 6.13 nA at tt, 0.486 nA at
-ss_cold and 870 nA at ff_hot, against 5000 nA. The array bus that
-the leaf-block rows simulate is still the estimate of netlist/clamp_array.spice,
-not computed from layout/bus.txt (signoff/pending).
+ss_cold and 870 nA at ff_hot, against 5000 nA. scripts/gen_clamp_array.py
+computes each bus resistor of netlist/clamp_array.spice from the same table,
+the kit's largest sheet resistance at 125 C times the squares drawn, so the
+leaf-block rows simulate the drawn bus (doc/datasheet.rst, section 8).
 
 The pictures of the layouts are in doc/plots/layout_*.png. The project's own
 rule script (layout/rules.py) finds no LU.b or wide-metal spacing violation in
