@@ -218,14 +218,14 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone of 465d1ba with an empty
-HOME, passed in 849 s (14 min 9 s) on 8 cores, with `make sim` first and then
-`make test`, in which the whole-clamp sign-off took 583 s for its rows and
-131 s for its planted faults. The processor time of every process that it ran
-was 4893 s, each ngspice run on one thread. The run of 767b37a, with the same
-blocks and decks but for the trip measure of second_pulse, took 655 s and
-4074 s, so the time of a whole run varies by about a quarter on this
-machine. doc/profile.rst gives the time of the run of 767b37a by
+The last whole run of `.ci/run`, in a fresh clone of 00953fd with an empty
+HOME, passed in 778 s (12 min 58 s) on 8 cores, with `make sim` first and then
+`make test`, which now also signs off the macro. The whole-clamp sign-off took
+468 s for its rows and 79 s for its planted faults, and the processor time of
+every process that the run started was 4362 s, each ngspice run on one
+thread. Runs of 767b37a and 465d1ba took 655 and 849 s, so the time of a
+whole run varies by about a quarter on this machine.
+doc/profile.rst gives the time of the run of 767b37a by
 configuration and bench, from `make profile`, which .ci/run prints at its end.
 
 ## Documents
