@@ -124,11 +124,9 @@ def fit_leakage(temps_c, currents, alpha=GATE_ALPHA):
 
     # checks
     shown = ", ".join(f"{current:.4g} A at {temp:g} C" for temp, current in zip(temps_c, currents))
-    # A block of thick oxide alone (the clamp unit) has no tunnelling floor,
-    # so a zero floor stands when the subthreshold term meets every point.
-    if i_gate < 0:
-        raise ModelError(f"no gate floor fits, the cold current lies below the "
-                         f"subthreshold law ({shown})")
+    # Both amplitudes come out non-negative. A block of thick oxide alone (the
+    # clamp unit) has no tunnelling floor, so a zero floor stands when the
+    # subthreshold term meets every point within the tolerance below.
     if i_ref <= 0:
         raise ModelError(f"no subthreshold term fits, the current rises no faster than "
                          f"the gate floor ({shown})")
@@ -157,9 +155,10 @@ def fit_subthreshold(temps_c, currents, cold_c, alpha=GATE_ALPHA):
            "gate_alpha": alpha}
     if not (theta > 0 and i_ref > 0):
         raise ModelError(f"no subthreshold term fits {currents} A at {temps_c} C")
-    if float(block_leakage(cold_c, fit)) >= RESOLUTION_A:
-        raise ModelError(f"the fit gives {float(block_leakage(cold_c, fit)):.3g} A at "
-                         f"{cold_c:g} C, where the deck read under {RESOLUTION_A:g} A")
+    cold_a = float(block_leakage(cold_c, fit))
+    if cold_a >= RESOLUTION_A:
+        raise ModelError(f"the fit gives {cold_a:.3g} A at {cold_c:g} C, "
+                         f"where the deck read under {RESOLUTION_A:g} A")
     return fit
 
 

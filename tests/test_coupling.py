@@ -4,14 +4,12 @@
 
 import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "char"))
 
 spec = importlib.util.spec_from_file_location(
     "coupling", ROOT / "char" / "coupling.py")
