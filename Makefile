@@ -7,8 +7,8 @@ PYTHON        ?= python3
 VENV          := build/venv
 PY            := $(VENV)/bin/python
 CONFIG        := signoff/railclamp.toml
-BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml) signoff/railclamp_macro.toml
-BENCHES       := idd pulse_1a pulse_vf pulse_powered ontime release second_pulse ramp_fast glitch model ramp_std
+BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml) signoff/railclamp_macro.toml signoff/function_hv.toml
+BENCHES       := idd pulse_1a pulse_vf pulse_powered pulse_hv ontime release second_pulse ramp_fast glitch model ramp_std
 
 .PHONY: all setup netlists layout lef layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
 
@@ -102,7 +102,7 @@ sim: setup netlists layout
 	    2>&1 | grep -v '^Not a sign-off'
 
 # The crossings of the ranges, outside CI; doc/crossings.rst keeps the figures.
-CROSSINGS := sf_cold fs_cold fs_hot ff_hot_lv ss_cold_rcmin
+CROSSINGS := sf_cold fs_cold fs_hot ff_hot_lv ss_cold_rcmin ss_hot_hv ss_cold_hv
 
 crossings: setup netlists layout
 	@set -e; for corner in $(CROSSINGS); do \
