@@ -55,7 +55,7 @@ set transistors {
     mgp2     p     1     0.13  1   gpd     on      gn1
     mgn1     n     4     0.13  1   gpd     dly     VSS
     mgn2     n     1     0.13  1   gpd     on      VSS
-    mgpd     n     5     0.13  8   gate    gpd     VSS
+    mgpd     n     2     0.13  1   gate    gpd     VSS
 }
 
 # An even segment count puts both ends of a resistor at the bottom.
@@ -211,7 +211,7 @@ set east_left    [expr {$array_left + $west_width + 0.6}]
 set east_x       [expr {$east_left + $upper_width / 2.0}]
 set array_right  [expr {$east_left + $upper_width}]
 if {$array_right < $block_right} {
-    error "the transistors and resistors reach beyond the capacitor array"
+    error "the transistors and resistors reach beyond the capacitor array ($block_right > $array_right)"
 }
 
 set plate_centre($west)  [list [expr {$array_left + $west_width / 2.0}] $block_middle]

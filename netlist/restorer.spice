@@ -94,6 +94,6 @@ xmgp1   gn1    dly    VDD    VDD sg13_lv_pmos w=1u    l=0.13u   ; strong, so gpd
 xmgp2   gpd    on     gn1    VDD sg13_lv_pmos w=1u    l=0.13u
 xmgn1   gpd    dly    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; low trip, because dly only reaches the on-state supply
 xmgn2   gpd    on     VSS    VSS sg13_lv_nmos w=1u    l=0.13u   ; lets go as soon as the keeper sets
-xmgpd   gate   gpd    VSS    VSS sg13_lv_nmos w=40u   l=0.13u ng=8  ; holds the gate at power-up, 112 mV at sf_hot with 20 um
+xmgpd   gate   gpd    VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; weak against the coupling, 2.93 V powered at 40 um
 
 .ends restorer
