@@ -158,9 +158,9 @@ supply [lindex [at driver 0 8.6] 1] [lindex [at driver 0 10.6] 1] [lindex [at dr
 supply [lindex [at driver 0 -36.0] 1] [lindex [at driver 0 -34.0] 1] [lindex [at driver 79.0 0] 0]
 
 # restorer, widened from its tracks east of its rows
-block_rect m3 restorer 92.0 39.0 139.0 45.79
+block_rect m3 restorer 92.0 38.0 139.0 44.79
 block_rect m3 restorer 92.0 -15.0 139.0 0.45
-supply [lindex [at restorer 0 42.0] 1] [lindex [at restorer 0 44.0] 1] [lindex [at restorer 138.0 0] 0]
+supply [lindex [at restorer 0 41.0] 1] [lindex [at restorer 0 43.0] 1] [lindex [at restorer 138.0 0] 0]
 supply [lindex [at restorer 0 -15.0] 1] [lindex [at restorer 0 -13.0] 1] [lindex [at restorer 138.0 0] 0]
 
 # mode_switch
@@ -187,14 +187,14 @@ foreach {low high} {14.0 18.0 -1.5 1.0} {
 set ports {
     driver      m2  1.40  -15.00  on
     driver      m3  40.00 -10.95  gate_drv
-    restorer    m3  -15.90 18.62  on
-    restorer    m3  -11.20 17.42  on_b
-    restorer    m3  0.20   27.02  gate_drv
-    restorer    m3  11.86  19.22  tmr
-    restorer    m3  13.47  19.82  tmrx
+    restorer    m3  -15.90 17.62  on
+    restorer    m3  -11.20 16.42  on_b
+    restorer    m3  0.20   26.02  gate_drv
+    restorer    m3  11.86  18.22  tmr
+    restorer    m3  13.47  18.82  tmrx
     restorer    m3  31.54  5.10   dets
-    restorer    m3  85.15  25.22  sets
-    restorer    m3  24.48  48.64  detb
+    restorer    m3  85.15  24.22  sets
+    restorer    m3  24.48  47.64  detb
     mode_switch m3  1.00   9.72   dets
     mode_switch m3  3.40   10.32  sets
     mode_switch m3  4.20   11.52  tmr
