@@ -33,8 +33,12 @@ tran 2n 12u 0 20n
 
 * gate fall, lockout and gate pull-down of the last firing
 * The lockout and pull-down measures may fail on a clamp that stays on, so no
-* other line uses them, and the fall and lag rows are still read.
+* other line uses them, and the fall and lag rows are still read. A failed
+* measure keeps the value set before it, so a clamp that never trips or
+* never falls reads a gate fall of zero or less and its lag to the end.
 foreach mode std fast
+  let trip_{$mode} = 0
+  let fall_{$mode} = 0
   meas tran trip_{$mode}     when v(x{$mode}.xrestorer.rst)=0.4  rise=last
   meas tran fall_{$mode}     when v(x{$mode}.gate)=0.3           fall=last
   meas tran lock_off_{$mode} when v(x{$mode}.xrestorer.lock)=0.4 fall=last
@@ -46,6 +50,9 @@ foreach mode std fast
   meas tran lag_fall_{$mode}_v find lag_{$mode} when v(x{$mode}.gate)=0.3 fall=last
   let from_t = trip_{$mode}
   let to_t   = fall_{$mode} + 0.2u
+  if to_t <= from_t
+    let to_t = 12u
+  end
   meas tran lag_peak_{$mode} max lag_{$mode} from=$&from_t to=$&to_t
   let gate_fall_{$mode}_us  = (fall_{$mode} - trip_{$mode})*1e6
   let detb_lag_{$mode}_mv   = lag_peak_{$mode}*1e3

@@ -51,8 +51,8 @@ set transistors {
     mgate    n     2     0.13  1   sets    gate    VSS
     mdp      p     1     0.13  1   dly     on_b    VDD
     mdn      n     0.5   0.13  1   dlyr    on_b    VSS
-    mgp1     p     1     0.13  1   gn1     dly     VDD
-    mgp2     p     1     0.13  1   gpd     on      gn1
+    mgp1     p     1     1     1   gn1     dly     VDD
+    mgp2     p     1     1     1   gpd     on      gn1
     mgn1     n     4     0.13  1   gpd     dly     VSS
     mgn2     n     1     0.13  1   gpd     on      VSS
     mgpd     n     2     0.13  1   gate    gpd     VSS

@@ -90,8 +90,8 @@ xcdly0  dly    VSS           cap_cmim w=25.8u l=25.8u   ; 4 pF in four parts, lo
 xcdly1  dly    VSS           cap_cmim w=25.8u l=25.8u
 xcdly2  dly    VSS           cap_cmim w=25.8u l=25.8u
 xcdly3  dly    VSS           cap_cmim w=25.8u l=25.8u
-xmgp1   gn1    dly    VDD    VDD sg13_lv_pmos w=1u    l=0.13u   ; strong, so gpd follows VDD at power-up
-xmgp2   gpd    on     gn1    VDD sg13_lv_pmos w=1u    l=0.13u
+xmgp1   gn1    dly    VDD    VDD sg13_lv_pmos w=1u    l=1u      ; weak, so gpd rises only after the slow fall
+xmgp2   gpd    on     gn1    VDD sg13_lv_pmos w=1u    l=1u
 xmgn1   gpd    dly    VSS    VSS sg13_lv_nmos w=4u    l=0.13u   ; low trip, because dly only reaches the on-state supply
 xmgn2   gpd    on     VSS    VSS sg13_lv_nmos w=1u    l=0.13u   ; lets go as soon as the keeper sets
 xmgpd   gate   gpd    VSS    VSS sg13_lv_nmos w=2u    l=0.13u   ; weak against the coupling, 2.93 V powered at 40 um
