@@ -10,7 +10,7 @@ CONFIG        := signoff/railclamp.toml
 BLOCK_CONFIGS  = $(DRAWN:%=signoff/%.toml) signoff/railclamp_macro.toml signoff/function_hv.toml
 BENCHES       := idd pulse_1a pulse_vf pulse_powered pulse_hv ontime release second_pulse ramp_fast glitch model ramp_std
 
-.PHONY: all setup netlists layout lef layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling leakage profile clean
+.PHONY: all setup netlists layout lef layout-plots rules sim crossings test pytest verilog signoff pending datasheet char set-trip coupling hold leakage profile clean
 
 all: netlists
 
@@ -160,6 +160,12 @@ char: setup layout
 coupling: netlists layout
 	signoff sim signoff/char.toml coupling --corner ff_hot_rcmax,ss_hot,ss_cold,sf_hot -j 2 --out build/coupling
 	$(PY) char/coupling.py gather build/coupling
+
+# Sweep of the restorer's gate pull-down and of an edge release for it, on
+# the extracted blocks; doc/stretch.rst keeps the figures.
+hold: netlists layout
+	signoff sim signoff/char.toml hold --corner ss_cold,ss_hot,ff_hot_rcmax,sf_hot -j 2 --out build/hold
+	$(PY) char/hold.py gather build/hold
 
 # Settled supply current of each block in both modes, on the extracted blocks,
 # as an RST table beside the standby budget
