@@ -26,8 +26,10 @@ xdut    vdd 0 mode railclamp
 set num_threads=1
 save vdd xdut.gate
 tran 10n 30.3u 0 1u
-meas tran vdd_rest_v avg v(vdd) from=29u to=30u
-meas tran vdd_peak_hv_v max v(vdd) from=30u to=30.3u
+meas tran rest avg v(vdd) from=29u to=30u
+meas tran peak max v(vdd) from=30u to=30.3u
+let vdd_rest_v    = rest
+let vdd_peak_hv_v = peak
 print vdd_rest_v vdd_peak_hv_v
 .endc
 .end
