@@ -92,14 +92,24 @@ Source ``extracted`` means that all five blocks were simulated from their
 extracted layouts, on the array bus drawn in the macro (section 8), while the
 wiring between the blocks is estimated (``netlist/railclamp.spice``).
 Source ``model`` means that the figure comes from the Python model of
-section 6. Stretch rows are printed and gate nothing.
+section 6. Stretch rows are printed and gate nothing. Each 1 A pulse comes
+from a 50 ohm TLP line stepped 52.5 V above its rest level (0 V unpowered,
+VDD on a powered clamp), with a linear rise.
 
 .. include:: generated/rows.rst
+
+The stretch rows peak_vf_std and peak_vf_fast hold on the unpowered clamp. A
+clamp powered behind 24 ohm misses their 3.3 V.
 
 The corners are the five locked ones (tt, ss_hot, ss_cold, ff_hot and
 ff_hot_rcmax) and sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C), which the
 crossings run found worst for the start-up of the gate
-(``doc/crossings.rst``). Rows with rsrc sweep the source resistance of the
+(``doc/crossings.rst``). The row function_hv pulses a clamp settled at 1.32 V
+behind 24 ohm whatever the corner's supply (bench ``pulse_hv``), because the
+rail starts from the top of the supply range and slow transistors turn the
+array on latest. Its own configuration, ``signoff/function_hv.toml``, holds it
+at fs_hot, fs_cold and sf_cold as well, where the figures of the same
+``make test`` were FSHOT V, FSCOLD V and SFCOLD V. Rows with rsrc sweep the source resistance of the
 release bench, and rows under mismatch hold at every one of their samples
 (20 for ramp_fast, release and glitch_step, 10 for the second-pulse sweep).
 
@@ -114,22 +124,22 @@ stress of bench ``idd``. The blocks add up to the supply current.
 =============  ===========  ==========================  ======================  ================  ============
 Block          Budget (nA)  ff_hot_rcmax standard (nA)  ff_hot_rcmax fast (nA)  tt standard (nA)  tt fast (nA)
 =============  ===========  ==========================  ======================  ================  ============
-array          390          348                         348                     0.177             0.177
+array          390          349                         349                     0.178             0.177
 driver         200          200                         200                     2.11              2.11
-restorer       170          220                         220                     2.87              2.87
+restorer       170          205                         205                     1.68              1.68
 detector       80           78.4                        78.4                    0.230             0.230
 mode_switch    10           28.5                        20.9                    0.702             0.150
 reserve        150
-sum of blocks  850          876                         868                     6.10              5.54
-supply         1000         876                         868                     6.10              5.54
+sum of blocks  850          861                         853                     4.90              4.35
+supply         1000         861                         853                     4.90              4.35
 =============  ===========  ==========================  ======================  ================  ============
 
 The array and the detector are within their shares, and the driver sits at
-its share after the taper was sized again. The restorer draws 50 nA over its
+its share after the taper was sized again. The restorer draws 35 nA over its
 170 nA share and mode_switch 18.5 nA over its 10 nA (28.5 nA in standard
 mode). Neither was resized for leakage, and the per-device split inside them
 was not measured. The 150 nA reserve covers both, and the whole clamp stays
-at 876 nA, under the 900 nA target.
+at 861 nA, under the 900 nA target.
 
 4 Power-up ramps
 ================
@@ -165,7 +175,7 @@ to 1.41 us at the corners and source resistances of bench ``release``.
 ``detb`` follows the recovering supply with a lag of at most 38.9 mV (behind
 24 ohm, ss_cold), far below the 0.37 V at which it sets the keeper, and a 2 um
 NMOS on the gate holds the slow path's ``sets`` at VSS for as long as the
-array conducts. The restorer's 40 um gate pull-down lets go as soon as the
+array conducts. The restorer's 2 um gate pull-down lets go as soon as the
 keeper sets and takes hold only after the fall, through a 810 kohm and 4 pF
 delay that the keeper's reset starts. Its drive reaches 0.6 V 0.66 to 4.2 us
 after the trip, when the gate is below 8 mV and ``detb`` lags by under 1 mV,

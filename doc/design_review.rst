@@ -11,7 +11,10 @@ release that replaced the window was reviewed (R14 to R19). R14 and R18 were
 simulated, the others were found by hand from device sweeps and earlier
 figures. The turn-on path without the boost (a coupling capacitor from VDD to
 the gate and a thick last pull-up) was reviewed by reading and hand
-calculation before it was built (R20 to R23). Each fault is one row below, with
+calculation before it was built (R20 to R23). The powered turn-on of the
+landed clamp and the plan's pad cell were reviewed the same way, after a
+stress run found a powered clamp on slow transistors at 1.32 V over 2.8 V
+(R24 to R28). Each fault is one row below, with
 its fix and the run that covers it. Status figures are from the whole sign-off
 run of this revision (``make test``, ``build/signoff/railclamp/report.json``),
 in which every block is simulated from its extracted layout and the wiring
@@ -95,12 +98,13 @@ R16   A discharge 0.11 us before the      High      Timer hold: while detb lags 
                                                                                                                             alone outlasts a 100 ns pulse; the hold
                                                                                                                             keeps the release from starting under a
                                                                                                                             longer discharge.
-R17   A footed gate pull-down breaks the  High      The 40 um pull-down is driven by a     startup rows at sf_hot;          Met. Start-up gate at most 44.4 mV
-      start-up rows                                 NOR of on and a delay node that the    crossings run at sf_cold and     (ss_cold), and at most 33 mV at the
-                                                    keeper charges and an 810 kohm         ss_cold_rcmin; gate_hold rows    crossings run of 5e0577e
-                                                    resistor empties, never footed. It                                      (doc/crossings.rst). The gate is below 9
-                                                    lets go at once when the keeper sets                                    mV when the pull-down's drive reaches 0.6
-                                                    and takes hold after the fall                                           V.
+R17   A footed gate pull-down breaks the  High      The pull-down (2 um since R24) is      startup rows at sf_hot;          Met. Start-up gate at most {SU} mV
+      start-up rows                                 driven by a NOR of on and a delay      crossings run; gate_hold rows    ({SUC}), and at most {SUX} mV at the
+                                                    node that the keeper charges and an                                     crossings (doc/crossings.rst). The gate is
+                                                    810 kohm resistor empties, never                                        at most {GH} V when the pull-down's drive
+                                                    footed. It lets go at once when the                                     reaches 0.6 V.
+                                                    keeper sets and takes hold after the
+                                                    fall
 R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
       1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.67 % (ss_hot). The coupling capacitor
       floor does not fit the model from             its own temperature term in the model  signoff/char.toml                and thick pull-up of R20 to R23 meet both
@@ -132,6 +136,23 @@ R23   The evidence for the coupling came  Medium    Cc chosen from a sweep witho
       (stretch peak_vf)                             units and beside the driver            ff_hot_rcmax, ss_hot, ss_cold    and the drawn bus, under the 3.3 V stretch
                                                                                            and sf_hot (doc/stretch.rst      row.
                                                                                            section 5)
+R24   A powered clamp on slow process at  High      Gate pull-down 40 to 2 um, its NOR's   function_hv at every corner;     Met. function_hv at most {FHV} V ({FHVC}),
+      1.32 V peaks at 2.93 V (ss, 125               PMOS at L = 1 um; bench pulse_hv and   fault pulldown_wide;             {MFHV} V on the extracted macro (ss_cold).
+      C): the restorer's 40 um gate                 row function_hv at 1.32 V at every     macro_function_hv on the         The fault is caught.
+      pull-down holds the gate against              corner; ss at 1.32 V in the crossings  extracted macro; make crossings
+      the coupling until the keeper sets
+R25   The turn-on budget asked for the    Medium    Hold and its release measured by a     bench hold of signoff/char.toml  Met in part: 2.65 V at ss_cold, against
+      no-hold peak but allowed 0.9 ns of            sweep; an edge release acts only at a  (doc/stretch.rst section 6)      the 2.6 V aim and 2.60 V with no hold at
+      hold                                          PMOS threshold of lag and was not                                       all.
+                                                    kept
+R26   function_hv skipped fs, where the   Medium    signoff/function_hv.toml runs          that configuration at SIGNOFF    Met. At most {FHVX} V ({FHVXC}).
+      powered pulse is nearest its limit            pulse_hv at fs_hot, fs_cold and        PASS
+                                                    sf_cold in CI
+R27   A secondary stage driven by an RC   High      The device from CORE to VSS is driven  PS, NS, PD, ND and pad-to-pad    Open. The pad cell is not built
+      from the pad fails in ND and pad              by the rail edge                       benches at every corner          (signoff/pending).
+      to pad
+R28   The PS budget left out the VSS      Medium    The budget carries the VSS rail and    PS bench at ss_hot with 0.2 ohm  Open, as R27.
+      return                                        PAD at 3.76 V                          on each rail
 ====  ==================================  ========  =====================================  ===============================  ==========================================
 
 2 Notes

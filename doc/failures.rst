@@ -411,3 +411,47 @@ on-state supply of 0.72 V there. The bench now reads it against half of VDD
 at each time point, and a first pass whose gate fall or lockout ends before
 the trip raises an error rather than placing the second pulses from it. The
 restorer went back to its earlier drawing (entry 32).
+
+35 Powered pulse over 2.8 V on slow transistors at 1.32 V
+=========================================================
+
+A 1 A pulse on a clamp settled at 1.32 V behind 24 ohm peaked at 2.93 V at
+ss and 125 C and at 2.91 V at ss and -40 C on the extracted blocks, and
+2.78 V at fs and 125 C. The sign-off corners ran ss at 1.08 V only, and the
+crossings had no ss at 1.32 V, so no row saw it. The restorer's 40 um gate
+pull-down held the array gate against the coupling until the keeper had set
+and ``gpd`` had fallen, 1.75 ns into the pulse, and the rail had started
+from the top of the supply range. The bench ``pulse_hv`` and the row
+function_hv now pulse a clamp settled at 1.32 V at every corner, and
+``signoff/function_hv.toml`` holds it at fs_hot, fs_cold and sf_cold. An edge
+release of the pull-down (a PMOS on ``detb``) let go only at about a PMOS
+threshold of lag, close to the keeper's own set, and gained 5 mV beside the
+final pull-down for 35 nA of standby current, so it was not kept (bench
+``hold``, doc/stretch.rst section 6). The pull-down went from 40 to 2 um and
+the peak fell to 2.65 V at ss_cold.
+
+36 Macro taps off the restorer's tracks
+=======================================
+
+The narrower gate pull-down made the restorer's NMOS row 1 um lower, which
+moved every track above it. The macro taps the blocks' tracks at fixed
+points, and the project's rule script found a Metal3 wire of the macro
+0.1 um from a restorer track over 34 um (M3.e) at the old ``detb`` tap. The
+restorer's taps and supply rail in ``layout/railclamp.tcl`` were moved with
+its labels, and the macro passed DRC and LVS again.
+
+37 Gate pull-down taking hold before the fall was over
+======================================================
+
+The first whole run with the 2 um gate pull-down missed the gate_hold rows:
+the gate stood at 0.113 V at tt behind 24 ohm when ``gpd`` passed 0.6 V,
+against 0.1 V, and at 0.102 to 0.108 V at ss_cold, ff_hot and sf_hot. The
+delay node ``dly`` was unchanged, but ``gpd`` had lost the 40 um gate that
+loaded it, so it rose within 0.2 us once ``dly`` crossed the trip of its NOR,
+where before the wide pull-down had already emptied the gate while ``gpd``
+was still rising. A 100 fF capacitor on ``gpd`` did not help, because the
+rise follows ``dly`` and not the load. The two PMOS of the NOR went from
+L = 0.13 to 1 um, which moves the trip lower on the decaying ``dly``, and
+the gate at the onset fell to at most 55 mV (ss_cold) in runs of the release
+bench behind 24 ohm on a copy of the extraction. A 4 um to 8 um NMOS on
+``dly`` did as much but added 50 nA of standby current at ff_hot_rcmax.

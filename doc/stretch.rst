@@ -262,6 +262,7 @@ gate resistor, and only the coupling and its placement change. ``built`` and
 ``array12`` are then the same clamp and give the same figures, which checks
 the bench's edits.
 
+=========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
 candidate  idd std, nA  idd fast, nA  peak_vf, V  peak_1a, V  ramp ss_cold, mA  ramp ff_rcmax, mA  glitch max, mA  startup sf_hot, mV  startup ss_cold, mV  lag ff_rcmax, mV  lag ss_cold, mV  fall ff_rcmax, us  refires  powered, V
 =========  ===========  ============  ==========  ==========  ================  =================  ==============  ==================  ===================  ================  ===============  =================  =======  ==========
 built      876          868           3.126       2.168       0.325             0.127              0.0980          23.5                44.4                 38                38               0.97               0        2.711     
@@ -279,3 +280,63 @@ peak_vf. The 6 pF points would miss the 3.3 V stretch row (3.56 to 3.57 V),
 and the 20 pF points raise the start-up gate at ss_cold to 68 mV and the
 ramp_fast current by a quarter, for 0.29 V less peak_vf.
 
+6 Gate hold of the powered clamp
+================================
+
+On a powered clamp the array gate rests at VSS, held by the restorer's gate
+pull-down (``xmgpd``, driven by ``gpd``), and a discharge must lift it
+through the 12 pF coupling before the keeper has set. In a run of
+``pulse_hv`` at ss_hot on the blocks of revision ee15df5, a 40 um pull-down
+held the gate under 0.3 V until ``gpd`` fell, 1.75 ns into the pulse, and the
+clamp settled at 1.32 V peaked at 2.93 V. Two cures were measured: a
+narrower pull-down, and an edge release, a 1 um PMOS from VDD with its gate on
+``detb`` that lifts a node ``edge`` against a 0.15/8 um NMOS load, and a 1 um
+NMOS on ``edge`` that pulls ``gpd`` to VSS while ``detb`` lags.
+
+The bench ``hold`` of ``signoff/char.toml`` (``char/hold.py``, ``make hold``)
+sets the pull-down of the extracted restorer to 40, 10, 5 and 2 um, in
+fingers of at most 5 um, each with and without the edge release, and runs the
+sign-off decks on each candidate. The edge release is added without wiring,
+so its figures are the best that it can give. The table below was made by
+``make hold`` on the extracted blocks of this revision, whose restorer has the
+2 um pull-down, so ``built`` and ``pd2`` are the same clamp. The columns
+are the peak of bench ``pulse_hv`` (1 A on the clamp settled at 1.32 V behind
+24 ohm) at ss_cold, ss_hot and sf_hot, the standard-mode supply current at
+ff_hot_rcmax, the start-up gate at sf_hot and ss_cold, the largest glitch
+current at ff_hot_rcmax, the ramp_fast current at ff_hot_rcmax and ss_cold,
+the detb lag of the release behind 24 ohm, and its firings after the first,
+each column the worst of its corners and modes.
+
+=========  ==================  =================  =================  ===========  ===========  ==========  =============  =======  =======
+candidate  powered ss_cold, V  powered ss_hot, V  powered sf_hot, V  idd std, nA  startup, mV  glitch, mA  ramp_fast, mA  lag, mV  refires
+=========  ==================  =================  =================  ===========  ===========  ==========  =============  =======  =======
+built                   2.647              2.632              2.524          861         44.4      0.0999          0.134       39        0
+pd40                    2.902              2.908              2.721          876         44.4      0.0989          0.254       39        0
+pd40_edge               2.846              2.796              2.645          912         44.4      0.0989          0.255       39        0
+pd10                    2.783              2.741              2.608          864         44.4      0.0995          0.178       39        0
+pd10_edge               2.720              2.676              2.558          899         44.4      0.0995          0.179       39        0
+pd5                     2.710              2.678              2.560          862         44.4      0.0997          0.156       39        0
+pd5_edge                2.668              2.642              2.532          897         44.4      0.0997          0.156       39        0
+pd2                     2.647              2.632              2.524          861         44.4      0.0999          0.134       39        0
+pd2_edge                2.629              2.618              2.513          896         44.4      0.0999          0.134       39        0
+=========  ==================  =================  =================  ===========  ===========  ==========  =============  =======  =======
+
+The pull-down's width sets the powered peak. From 40 to 2 um it falls by
+0.20 to 0.28 V at the slow corners, and no other column moves but ramp_fast,
+whose current falls too. The 150 kohm hold resistor of the driver carries the
+gate at power-up, so the start-up gate stays at 44.4 mV. The edge release
+cannot let go at the 0.2 V of lag that a free gate would need, because its
+PMOS conducts only once ``detb`` lags by about its threshold, which the rail
+reaches 0.9 to 1 ns into the pulse at the slow corners, shortly before the
+keeper sets. It gains 56 to 112 mV beside a 40 um pull-down but only 11 to
+18 mV beside 2 um, and its PMOS adds 35 nA at ff_hot_rcmax, where the
+stretch row allows 1000 nA. In a trial drawing of the restorer its node
+carried 30 fF of wiring, and beside 2 um it gained 5 mV at ss_cold (2.649
+against 2.654 V), in runs of ``pulse_hv`` on that drawing and on a copy of
+its extraction with the three devices taken out by hand.
+
+The 2 um pull-down without the edge release was chosen. It keeps the
+standby current under that of the 40 um pull-down (861 against 876 nA), the
+powered peak is 2.65 V at ss_cold, and with the pull-down's gate tied to
+VSS in a copy of the trial's extraction ``pulse_hv`` gave 2.60 V there, so
+the hold now costs about 50 mV.

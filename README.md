@@ -70,12 +70,17 @@ of netlist/clamp_array.spice is computed from the straps that the macro
 draws (layout/bus.txt), and the wiring between blocks stays estimated in
 netlist/railclamp.spice. Source `model` marks the figures of the Python model,
 from the bench `model`, which fits the model to block simulations at each
-corner and runs the whole clamp under the pulse of pulse_1a beside it. Rows
-from `refires_ontime_fast` down are the project's own, and rows with rsrc sweep
+corner and runs the whole clamp under the pulse of pulse_1a beside it. Each
+1 A pulse comes from a 50 ohm TLP line stepped 52.5 V above its rest level
+(0 V unpowered, VDD on a powered clamp), with a linear rise. Rows
+from `function_hv` down are the project's own, and rows with rsrc sweep
 the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
-(doc/crossings.rst). The bench second_pulse runs one clamp a run, a first
+(doc/crossings.rst). The row function_hv pulses a clamp settled at 1.32 V
+behind 24 ohm at every corner (bench pulse_hv), since the rail then starts
+from the top of the supply range and slow transistors turn on latest, and
+signoff/function_hv.toml holds the same row at fs_hot, fs_cold and sf_cold. The bench second_pulse runs one clamp a run, a first
 pass a mode and then each of its six cases alone. In the fresh-clone run of
 `.ci/run` of 767b37a it took 43 s of CPU time at ss_cold and 44 to 49 s for each
 of its mismatch samples there, with every core busy, and no case needed the
@@ -145,6 +150,9 @@ first-order rerun.
 | ramp_std                          | <= 20    | us   | 3.87     | ff_hot_rcmax          | extracted | met         |
 | ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met         |
 
+The stretch rows peak_vf_std and peak_vf_fast hold on the unpowered clamp. A
+clamp powered behind 24 ohm misses their 3.3 V.
+
 Each drawn block also has a configuration of its own (signoff/BLOCK.toml), of
 kind analog, with zero DRC errors, an LVS match and one row on the block alone
 at tt, ss_cold and ff_hot on its extracted layout. The next table gives the
@@ -165,15 +173,19 @@ the column, and the rails are the units' TopMetal1 (VDD) and TopMetal2 (VSS)
 straps. The strap sizes are kept in layout/bus.txt, which the script reads.
 Its configuration, signoff/railclamp_macro.toml, matches the layout against
 netlist/railclamp_devices.spice (the blocks and the array of
-`scripts/gen_clamp_array.py --devices`, without wire loads) and holds one row,
-the settled supply current of the extracted macro in the worst of both modes.
+`scripts/gen_clamp_array.py --devices`, without wire loads) and holds two
+rows on the extracted macro, its settled supply current in the worst of both
+modes and the 1 A pulse of bench pulse_hv on the clamp settled at 1.32 V
+(macro_function_hv), which sees the drawn wiring between the blocks but no
+wire resistance.
 `make lef` writes its LEF abstract (build/lef/railclamp.lef) from the GDS with
 Magic's LEF writer, and the configuration's lef check compares it with the
 layout. A planted fault (tests/faults/macro_unit_missing.patch, the column one
-unit short) must fail its LVS. In the `make test` of revision 63c555e,
-`signoff run signoff/railclamp_macro.toml` passed with zero DRC errors, an
-LVS match, the LEF checked, the fault caught and 6.13 nA at tt, 0.486 nA at
-ss_cold and 870 nA at ff_hot, against 5000 nA. scripts/gen_clamp_array.py
+unit short) must fail its LVS. In a `signoff run signoff/railclamp_macro.toml`
+of this revision it passed with zero DRC errors, an LVS match, the LEF
+checked, the fault caught, 4.94 nA at tt, 0.401 nA at ss_cold and 855 nA at
+ff_hot against 5000 nA, and a powered peak of 2.67 V at ss_cold (2.57 V at
+tt, 2.44 V at ff_hot) against 2.8 V. scripts/gen_clamp_array.py
 computes each bus resistor of netlist/clamp_array.spice from the same table,
 the kit's largest sheet resistance at 125 C times the squares drawn, so the
 leaf-block rows simulate the drawn bus (doc/datasheet.rst, section 8).
@@ -187,7 +199,7 @@ any of them, nor in the macro.
 Two commands do all the set-up on a fresh machine, from the repository root:
 
 - `make sim` creates a Python virtual environment in build/venv and installs requirements.txt into it, draws and extracts the five blocks, then runs every bench at tt on their extraction without mismatch samples (second_pulse, the model and the ramp search included) in one call of `signoff sim`, so that the benches share the cores. It prints the rows it judges, and fails if a bench fails or a row is missed or left without a figure.
-- `make test` draws and extracts the five blocks and the macro, runs the project's own tests, the layout rule script and the Icarus elaboration of the Verilog blackbox, then `signoff run` on each block's configuration, on the macro's and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
+- `make test` draws and extracts the five blocks and the macro, runs the project's own tests, the layout rule script and the Icarus elaboration of the Verilog blackbox, then `signoff run` on each block's configuration, on the macro's, on signoff/function_hv.toml and on signoff/railclamp.toml over every corner, mismatch run and planted fault, checks that the datasheet's generated tables equal those of that run, and prints signoff/pending.
 
 The environment is made by `make setup` (part of both) with `python3 -m venv`, from the Python named by `PYTHON` (default `python3`), so a stock system Python such as `make sim PYTHON=/usr/bin/python3` serves. Debian needs its python3-venv package for that, which .ci/run installs when it is missing. Every script, and every `python3` that signoff starts for a bench, then runs in build/venv, and the klayout module comes from the same environment. In a fresh clone of e5f4722, `make setup` and then `make sim` with `PYTHON=/usr/bin/python3` (Python 3.13), no PYTHON_EXE and no other Python on PATH passed, `make sim` in 50 s.
 
@@ -206,6 +218,7 @@ The other targets are listed in the next table.
 | make char         | leakage and drive per um of the kit's MOS devices, bench devices of signoff/char.toml (doc/device_choice.rst) |
 | make set-trip     | set trip point of the latch against VDD, bench set_trip of signoff/char.toml (doc/set_trip.rst) |
 | make coupling     | sweep of the coupling capacitor from VDD to the array gate, 6 to 20 pF in the units or beside the driver, bench coupling of signoff/char.toml (doc/stretch.rst) |
+| make hold         | sweep of the restorer's gate pull-down (40 to 2 um), each with and without a release by the discharge edge, bench hold of signoff/char.toml (doc/stretch.rst section 6) |
 | make leakage      | settled supply current of each block in both modes at ff_hot_rcmax and tt beside the standby budget, bench leakage of signoff/char.toml (doc/datasheet.rst section 3.1) |
 | make profile      | run time of every simulation and tool run of the last make sim and make test, by configuration and bench, by scripts/cpu_profile.py (doc/profile.rst) |
 
@@ -234,7 +247,7 @@ configuration and bench, from `make profile`, which .ci/run prints at its end.
 |-------------------------|---------|
 | doc/datasheet.rst       | the datasheet: function, pins and modes, every row of the run, ramps, on-time and release, model, layout, integration |
 | doc/design_review.rst   | reviewed faults of the plan and the first cut, fixes and status |
-| doc/stretch.rst         | the attempts at each stretch row, the turn-on paths measured for them, and the coupling sweep |
+| doc/stretch.rst         | the attempts at each stretch row, the turn-on paths measured for them, the coupling sweep and the gate hold sweep |
 | doc/failures.rst        | design failures met so far, with cause and fix |
 | doc/crossings.rst       | the whole clamp at the crossings of the ranges |
 | doc/device_choice.rst   | oxide and length of the array and the driver's last stage, and the turn-on path |
