@@ -284,15 +284,17 @@ def jobs_for(setting, units):
     return jobs
 
 
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def run_all(jobs, read=run_figures, workers=WORKERS):
+    """Figures of every job, keyed candidate__deck__figure; read takes a
+    deck's output to its figures."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [(candidate, kind, folder,
                     pool.submit(command.run, kind, text, folder))
                    for candidate, kind, text, folder in jobs]
     found, errors = {}, []
     for candidate, kind, folder, future in futures:
         try:
-            figures = run_figures(kind, future.result(), folder, f"{candidate} {kind}")
+            figures = read(kind, future.result(), folder, f"{candidate} {kind}")
         except (CouplingError, firing.MeasureError) as error:
             errors.append(f"{candidate}: {error}")
             continue
@@ -310,9 +312,9 @@ def run_all(jobs):
 COLUMNS = ["corner", "candidate", "deck", "figure", "value"]
 
 
-def write_csv(corner, found, path):
+def write_csv(corner, found, path, script="char/coupling.py"):
     with open(path, "w", newline="") as handle:
-        handle.write(f"# written by char/coupling.py at {corner}\n")
+        handle.write(f"# written by {script} at {corner}\n")
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for key, value in found.items():

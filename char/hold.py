@@ -15,7 +15,6 @@ set, which raises the peak of a powered pulse.
 import csv
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +23,6 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import command                                           # noqa: E402
 import coupling                                          # noqa: E402
-import firing                                            # noqa: E402
 import turn_on                                           # noqa: E402
 from netlist_text import element_fields                  # noqa: E402
 
@@ -195,37 +193,12 @@ def jobs_for(setting):
     return jobs
 
 
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(candidate, kind, folder,
-                    pool.submit(command.run, kind, text, folder))
-                   for candidate, kind, text, folder in jobs]
-    found, errors = {}, []
-    for candidate, kind, folder, future in futures:
-        try:
-            figures = run_figures(kind, future.result(), folder, f"{candidate} {kind}")
-        except (HoldError, firing.MeasureError) as error:
-            errors.append(f"{candidate}: {error}")
-            continue
-        for name, value in figures.items():
-            found[f"{candidate}__{kind}__{name}"] = value
-    if errors:
-        raise HoldError("\n".join(errors))
-    return found
-
-
 # ============================================================================
 # Tables
 # ============================================================================
 
 def write_csv(corner, found, path):
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# written by char/hold.py at {corner}\n")
-        writer = csv.writer(handle)
-        writer.writerow(coupling.COLUMNS)
-        for key, value in found.items():
-            candidate, kind, name = key.split("__")
-            writer.writerow([corner, candidate, kind, name, f"{value:.6g}"])
+    coupling.write_csv(corner, found, path, "char/hold.py")
 
 
 def read_csv(path):
@@ -316,7 +289,7 @@ def gather(out_dirs):
 
 def simulate():
     setting = command.corner()
-    found = run_all(jobs_for(setting))
+    found = coupling.run_all(jobs_for(setting), run_figures, WORKERS)
     write_csv(setting["corner"], found, Path(setting["dir"]) / CSV_NAME)
     command.report(found)
 
