@@ -108,10 +108,13 @@ crossings run found worst for the start-up of the gate
 behind 24 ohm whatever the corner's supply (bench ``pulse_hv``), because the
 rail starts from the top of the supply range and slow transistors turn the
 array on latest. Its own configuration, ``signoff/function_hv.toml``, holds it
-at fs_hot, fs_cold and sf_cold as well, where the figures of the same
-``make test`` were FSHOT V, FSCOLD V and SFCOLD V. Rows with rsrc sweep the source resistance of the
-release bench, and rows under mismatch hold at every one of their samples
-(20 for ramp_fast, release and glitch_step, 10 for the second-pulse sweep).
+at fs_hot, fs_cold and sf_cold as well, where the same run gave 2.52 V, 2.55 V
+and 2.56 V. The gate of a powered clamp rests at VSS behind the restorer's 2
+um pull-down, which is weak against the coupling, so a discharge lifts the
+gate before the keeper has set (``doc/stretch.rst``, section 6). Rows with
+rsrc sweep the source resistance of the release bench, and rows under mismatch
+hold at every one of their samples (20 for ramp_fast, release and glitch_step,
+10 for the second-pulse sweep).
 
 3.1 Standby current by block
 ----------------------------
@@ -170,20 +173,20 @@ the on-time the Schmitt trigger on the timer (``trip_b``) gives a reset pulse
 (``rst``) of 17 to 30 ns, which flips the keeper and clears the timer. Nothing
 holds the keeper reset after the pulse. The gate then falls through the
 27 kohm resistor in the source of the driver's last NMOS, against the 12 pF
-coupling that the recovering supply drives into it, from VDD to 0.3 V in 0.51
+coupling that the recovering supply drives into it, from VDD to 0.3 V in 0.52
 to 1.41 us at the corners and source resistances of bench ``release``.
 ``detb`` follows the recovering supply with a lag of at most 38.9 mV (behind
 24 ohm, ss_cold), far below the 0.37 V at which it sets the keeper, and a 2 um
 NMOS on the gate holds the slow path's ``sets`` at VSS for as long as the
 array conducts. The restorer's 2 um gate pull-down lets go as soon as the
 keeper sets and takes hold only after the fall, through a 810 kohm and 4 pF
-delay that the keeper's reset starts. Its drive reaches 0.6 V 0.66 to 4.2 us
-after the trip, when the gate is below 8 mV and ``detb`` lags by under 1 mV,
+delay that the keeper's reset starts. Its drive reaches 0.6 V 1.4 to 5.0 us
+after the trip, when the gate is at most 55 mV and ``detb`` lags by under 1 mV,
 so the supply has recovered before it takes hold (rows ``gate_hold``; the
 lag at that moment is printed as ``lag_hold_std_v`` and ``lag_hold_fast_v``,
-and at the end of the fall as ``lag_fall_std_v``, at most 2.1 mV). Under the
+and at the end of the fall as ``lag_fall_std_v``, at most 1.8 mV). Under the
 20 mismatch samples the lag is at most 40.5 mV and the gate at the onset at
-most 12 mV. All are read from bench ``release`` of the whole sign-off run.
+most 68 mV. All are read from bench ``release`` of the whole sign-off run.
 The recovery of the supply at release is therefore no step that the gate must
 ride out below a fixed level. Until the pull-down takes hold the gate is held
 only through the fall resistor, and the coupling lifts it against the fall,

@@ -17,9 +17,9 @@ stress run found a powered clamp on slow transistors at 1.32 V over 2.8 V
 (R24 to R28). Each fault is one row below, with
 its fix and the run that covers it. Status figures are from the whole sign-off
 run of this revision (``make test``, ``build/signoff/railclamp/report.json``),
-in which every block is simulated from its extracted layout and the wiring
-between blocks and along the array bus from estimates, unless a row says
-otherwise.
+in which every block is simulated from its extracted layout, the array bus
+from the macro's drawing and the wiring between blocks from estimates, unless
+a row says otherwise.
 
 1 Findings
 ==========
@@ -39,39 +39,35 @@ R1    pulse_1a at ss_cold: 5 pF on the    High      40 pF of cap_cmim across the
 R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer, reworked as   ontime to 30 us in both modes,   Met. refires 0 in ontime, pulse_powered
       release step re-sets the latch and            R9 to R12 describe                     release bench, refires rows at   and release at every corner.
       the clamp chatters unseen                                                            every corner
-R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.65 V and release_tt
-      passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.0061 uA at tt. The fault is caught.
-                                                    sources
-R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
-      latch powers up set near 0.26 V               the set current held below the keeper  brown-out rows, set-trip sweep   42.7 mV (ss_cold), no glitch case fires.
-                                                    at every VDD                           (``make set-trip``)              The 40 % lag budget of the sweep is open
-                                                                                                                            below 0.15 V at ff_hot_rcmax
-                                                                                                                            (doc/set_trip.rst, run again on this
-                                                                                                                            revision).
-R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 44.4 mV
-      only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault is caught.
-R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.67 V (release behind
-      timer supply below its working                supply of the timer, vdd_on_min_v      every corner behind up to 24     24 ohm) at the lowest, release met at
-      level                                         printed                                ohm                              every corner.
-R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 8.17 % (tt). The
-      supply                                        against VDD on a ramping supply        model fault array_half           fault array_half is caught.
-R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.90 us (ff_hot) to 3.87 us
-      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.073 to 0.157
-                                                                                                                            us.
-R9    ontime at ff_hot_rcmax, standard    High      Schmitt trigger on ``tmr`` with its    release bench, 0.2 to 24 ohm in  Met. refires 0 in every release run and
-      mode: the trip stage has no                   lower threshold at 0.16 to 0.19 of     both modes at every corner, 20   all 240 mismatch samples (1, 4 and 24 ohm
-      hysteresis, the reset is weak and             VDD, a reset-window latch driven at    mismatch samples at              at ff_hot_rcmax and ss_cold). The
-      a few-ohm source refires the clamp            full swing, the window ending only     ff_hot_rcmax and ss_cold         reset-window latch of the fix was replaced
-                                                    once the latch has let go                                               by the reset pulse of R14.
+R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.42 V and release_tt
+R4    passes with a dead clamp ramp_fast  High      resting at VDD, idd_after of both      function_tt ramp_fast on_peak    0.0049 uA at tt. The fault is caught. Met
+R5    at ff_hot_rcmax: the latch powers   Medium    sources Capacitive preset of the       row, glitch brown-out rows,      on the whole clamp, on_peak at most 46.7
+R6    up set near 0.26 V idd start-up     High      keeper, and the set current held       set-trip sweep (``make set-      mV (ss_cold), no glitch case fires. The 40
+R7    rows read the gate only at the end  Medium    below the keeper at every VDD Peak of  trip``) preset_reversed fault    % lag budget of the sweep is open below
+R8    Powered clamp at ss_cold pulls the  Low High  the gate over the whole ramp and       against startup_std              0.15 V at ff_hot_rcmax (doc/set_trip.rst,
+R9    timer supply below its working                hold, limit 100 mV Array threshold     pulse_powered and release at     run again on this revision). Met. Start-up
+      level Model delay taken at the                above the lowest supply of the timer,  every corner behind up to 24     peak at most 44.4 mV (ss_cold). The fault
+      corner supply No bench for the                vdd_on_min_v printed Delay of the      ohm model_peak_1a at every       is caught. Met. vdd_on_min_v 0.67 V
+      fastest ramp in standard mode                 gate path measured against VDD on a    corner, model fault array_half   (release behind 24 ohm) at the lowest,
+      ontime at ff_hot_rcmax, standard              ramping supply ramp_std, a bisection   ramp_std_min_us at every         release met at every corner. Met. Peak
+      mode: the trip stage has no                   on the ramp time Schmitt trigger on    corner, held to 20 us release    error at most 8.04 % (tt). The fault
+      hysteresis, the reset is weak and             ``tmr`` with its lower threshold at    bench, 0.2 to 24 ohm in both     array_half is caught. Met. 1.88 us
+      a few-ohm source refires the clamp            0.16 to 0.19 of VDD, a reset-window    modes at every corner, 20        (ff_hot) to 3.81 us (ff_hot_rcmax). Fast
+                                                    latch driven at full swing, the        mismatch samples at              mode 0.095 to 0.196 us. Met. refires 0 in
+                                                    window ending only once the latch has  ff_hot_rcmax and ss_cold         every release run and all 240 mismatch
+                                                    let go                                                                  samples (1, 4 and 24 ohm at ff_hot_rcmax
+                                                                                                                            and ss_cold). The reset-window latch of
+                                                                                                                            the fix was replaced by the reset pulse of
+                                                                                                                            R14.
 R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for a window  pulse_powered second pulse 1 us  Superseded by R14, which found a second
       release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  pulse inside the window unclamped. The
       not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         window is gone. The second pulse of
                                                     ss_cold). The timer is cleared                                          pulse_powered, 1 us after the fall, peaks
-                                                    whenever the keeper is reset, so a                                      at most at 2.72 V (sf_hot).
+                                                    whenever the keeper is reset, so a                                      at most at 2.48 V (sf_hot).
                                                     new discharge gets a whole on-time
-R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 9.4 mV in
+R11   The lockout clear level rises with  Medium    The lockout clears on an idle          release bench prints the         Met. dets at the clear at most 10.0 mV in
       the supply's jump at release, so              detector that needs ``tmr``, ``dets``  lockout and dets at the clear    standard mode, where the hold empties
-      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 75 to 397 mV in fast mode,
+      it ended while ``dets`` still held            and ``rst`` all low, with NMOS inputs                                   ``dets``, and 75 to 436 mV in fast mode,
       the step                                      twice the set NMOS against a 0.2 uA                                     where ``dets`` is not joined to the set
                                                     load                                                                    NMOS.
 R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by the         glitch, MODE to standard 0.1 us  Met. Array current at most 43 nA
@@ -80,13 +76,13 @@ R12   A MODE change during a fast-mode    High      ``sets`` is held at VSS by t
 R13   idd_after_ua = 0.00045 read as a    Low       The bench lists idd_after_ua in        pulse_powered at ss_cold         Met. release reads 0.00042 uA at ss_cold
       figure without its prefix                     as_printed                                                              and is judged.
 R14   A second 1 A pulse inside the       High      No window. A reset pulse of 17 to 30   second_pulse, each mode, every   Met. Every second pulse peaks at most at
-      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.36 V (ff_hot, fast mode) and 2.35 V
-      V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        under mismatch (ff_hot_rcmax), with at
-      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              most two firings. The gate falls in 0.51
-                                                    gate fall over at least five detb      pulldown_undelayed against       to 1.41 us, detb lags by at most 38.9 mV,
-                                                    time constants                         release_lag_powered_std          and refires stay 0. The fault is caught.
-R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0069 mA
-      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0070 mA under
+      reset window is not clamped (10.1             ns flips the keeper and clears the     corner, 10 mismatch samples at   2.25 V (sf_hot) and 2.23 V under mismatch
+      V at tt, 9.0 V at ff_hot_rcmax,               timer, and a 40 kohm rhigh resistor    ss_cold and ff_hot_rcmax;        (ff_hot_rcmax), with at most two firings.
+      8.7 V at ss_cold)                             under the driver's last NMOS lets the  release rows; fault              The gate falls in 0.52 to 1.41 us, detb
+                                                    gate fall over at least five detb      pulldown_undelayed against       lags by at most 38.9 mV, and refires stay
+                                                    time constants                         release_lag_powered_std          0. The fault is caught.
+R15   No VDD level can override the       High      No override; the slew-limited release  glitch rows at every corner,     Met. The 10 % step draws at most 0.0224 mA
+      reset: its trip would sit near the            of R14                                 glitch_step under 20 mismatch    (ff_hot_rcmax) and 0.0176 mA under
       10 % glitch step                                                                     samples at ff_hot and ss_cold;   mismatch (ff_hot), read 20 ns after the
                                                                                            second_pulse                     step at a time point that the source
                                                                                                                             places there.
@@ -98,17 +94,17 @@ R16   A discharge 0.11 us before the      High      Timer hold: while detb lags 
                                                                                                                             alone outlasts a 100 ns pulse; the hold
                                                                                                                             keeps the release from starting under a
                                                                                                                             longer discharge.
-R17   A footed gate pull-down breaks the  High      The pull-down (2 um since R24) is      startup rows at sf_hot;          Met. Start-up gate at most {SU} mV
-      start-up rows                                 driven by a NOR of on and a delay      crossings run; gate_hold rows    ({SUC}), and at most {SUX} mV at the
+R17   A footed gate pull-down breaks the  High      The pull-down (2 um since R24) is      startup rows at sf_hot;          Met. Start-up gate at most 44.4 mV
+      start-up rows                                 driven by a NOR of on and a delay      crossings run; gate_hold rows    (ss_cold), and at most 53.9 mV at the
                                                     node that the keeper charges and an                                     crossings (doc/crossings.rst). The gate is
-                                                    810 kohm resistor empties, never                                        at most {GH} V when the pull-down's drive
-                                                    footed. It lets go at once when the                                     reaches 0.6 V.
+                                                    810 kohm resistor empties, never                                        at most 55 mV (ss_cold rsrc=24) when the
+                                                    footed. It lets go at once when the                                     pull-down's drive reaches 0.6 V.
                                                     keeper sets and takes hold after the
                                                     fall
 R18   A stacked boost cuts leakage only   Medium    Turn-on paths measured before any      model_leak at every corner;      Met for the model: leakage error at most
-      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 3.67 % (ss_hot). The coupling capacitor
+      1.7 times, and a flat leakage                 budget; a gate tunnelling floor with   bench turn_on of                 4.72 % (ss_hot). The coupling capacitor
       floor does not fit the model from             its own temperature term in the model  signoff/char.toml                and thick pull-up of R20 to R23 meet both
-      -40 C                                                                                (doc/stretch.rst)                stretch rows (876 nA, 2.91 V).
+      -40 C                                                                                (doc/stretch.rst)                stretch rows (861 nA, 2.90 V).
 R19   The second-pulse bench misses the   Medium    Command bench second_pulse: a first    CPU time of second_pulse at      Met. 43 s at ss_cold and 44 to 49 s a
       worst timing and overruns its CPU             pass of one clamp a mode finds the     ss_cold                          mismatch sample, in the fresh-clone run of
       time                                          trip, fall and lockout, and each of                                     .ci/run with every core busy
@@ -116,14 +112,14 @@ R19   The second-pulse bench misses the   Medium    Command bench second_pulse: 
 R20   The coupling lengthens the slow     High      Fall resistor 40 to 27 kohm and the    release rows at every corner     Met. Behind 0.2 to 24 ohm at every corner
       fall past the pull-down's onset,              pull-down's delay capacitor 2 to 4     behind 0.2 to 24 ohm, with       the detb lag is at most 38.9 mV (40.5 mV
       so the pull-down ends the recovery            pF, sized together; a 2 um NMOS on     mismatch samples; onset figures  under mismatch), refires 0, and the gate
-      (release_lag, refires)                        the gate holds sets at VSS while the   at ff_hot and ff_hot_rcmax       is below 8 mV (12 mV under mismatch) when
-                                                    array conducts; release prints the     behind 24 ohm                    the pull-down takes hold, 0.66 to 4.2 us
-                                                    gate and the detb lag at the pull-                                      after the trip, with detb under 1 mV
+      (release_lag, refires)                        the gate holds sets at VSS while the   at ff_hot and ff_hot_rcmax       is at most 55 mV (68 mV under mismatch)
+                                                    array conducts; release prints the     behind 24 ohm                    when the pull-down takes hold, 1.4 to 5.0
+                                                    gate and the detb lag at the pull-                                      us after the trip, with detb under 1 mV
                                                     down's onset and at the end of the                                      behind VDD. The first cut refired 3 times
                                                     fall                                                                    (doc/failures.rst, entry 28).
-R21   The 0.8 uA target lies below what   Medium    Target 0.9 uA; taper sized again with  idd at ff_hot_rcmax; make        Met. 876 nA (standard) and 868 nA (fast)
+R21   The 0.8 uA target lies below what   Medium    Target 0.9 uA; taper sized again with  idd at ff_hot_rcmax; make        Met. 861 nA (standard) and 853 nA (fast)
       the planned devices leak (stretch             its leakage counted: thick pull-up     leakage by block                 at ff_hot_rcmax on the extracted blocks;
-      idd_hot)                                      840 to 560 um and xmn3 12 to 8 um      (doc/datasheet.rst section 3.1)  by block the restorer (220 nA) and
+      idd_hot)                                      840 to 560 um and xmn3 12 to 8 um      (doc/datasheet.rst section 3.1)  by block the restorer (205 nA) and
                                                                                                                             mode_switch (28.5 nA) are over their
                                                                                                                             shares, within the reserve.
 R22   The release-step line of the        Medium    The line now bounds the recovery by    release rows behind 0.2 ohm at   Met. Rewritten in doc/datasheet.rst
@@ -132,20 +128,20 @@ R22   The release-step line of the        Medium    The line now bounds the reco
                                                     through the fall resistor until the
                                                     pull-down takes hold
 R23   The evidence for the coupling came  Medium    Cc chosen from a sweep without the     bench coupling of                Met. 12 pF in the units chosen; peak_vf
-      from a clamp that kept its boost              boost at 6, 12 and 20 pF, each in the  signoff/char.toml at             2.91 V at ss_hot on the extracted blocks
+      from a clamp that kept its boost              boost at 6, 12 and 20 pF, each in the  signoff/char.toml at             2.90 V at ss_hot on the extracted blocks
       (stretch peak_vf)                             units and beside the driver            ff_hot_rcmax, ss_hot, ss_cold    and the drawn bus, under the 3.3 V stretch
                                                                                            and sf_hot (doc/stretch.rst      row.
                                                                                            section 5)
-R24   A powered clamp on slow process at  High      Gate pull-down 40 to 2 um, its NOR's   function_hv at every corner;     Met. function_hv at most {FHV} V ({FHVC}),
-      1.32 V peaks at 2.93 V (ss, 125               PMOS at L = 1 um; bench pulse_hv and   fault pulldown_wide;             {MFHV} V on the extracted macro (ss_cold).
-      C): the restorer's 40 um gate                 row function_hv at 1.32 V at every     macro_function_hv on the         The fault is caught.
+R24   A powered clamp on slow process at  High      Gate pull-down 40 to 2 um, its NOR's   function_hv at every corner;     Met. function_hv at most 2.65 V (ss_cold),
+      1.32 V peaks at 2.93 V (ss, 125               PMOS at L = 1 um; bench pulse_hv and   fault pulldown_wide;             macro_function_hv 2.67 V (ss_cold). The
+      C): the restorer's 40 um gate                 row function_hv at 1.32 V at every     macro_function_hv on the         fault is caught.
       pull-down holds the gate against              corner; ss at 1.32 V in the crossings  extracted macro; make crossings
       the coupling until the keeper sets
 R25   The turn-on budget asked for the    Medium    Hold and its release measured by a     bench hold of signoff/char.toml  Met in part: 2.65 V at ss_cold, against
       no-hold peak but allowed 0.9 ns of            sweep; an edge release acts only at a  (doc/stretch.rst section 6)      the 2.6 V aim and 2.60 V with no hold at
       hold                                          PMOS threshold of lag and was not                                       all.
                                                     kept
-R26   function_hv skipped fs, where the   Medium    signoff/function_hv.toml runs          that configuration at SIGNOFF    Met. At most {FHVX} V ({FHVXC}).
+R26   function_hv skipped fs, where the   Medium    signoff/function_hv.toml runs          that configuration at SIGNOFF    Met. At most 2.56 V (sf_cold).
       powered pulse is nearest its limit            pulse_hv at fs_hot, fs_cold and        PASS
                                                     sf_cold in CI
 R27   A secondary stage driven by an RC   High      The device from CORE to VSS is driven  PS, NS, PD, ND and pad-to-pad    Open. The pad cell is not built
@@ -168,12 +164,12 @@ resistor, and the lockout lasts 0.78 to 2.4 us. While the array conducts, the
 the supply during the slow fall cannot set the keeper through the slow path
 after the lockout has cleared.
 
-The crossings run of the boost-free clamp found the powered 1 A pulse at
-2.805 V at fs_hot, 5 mV over the function row at a corner that the sign-off
-run does not hold, where the sign-off corners keep 70 mV on the drawn bus. The powered clamp
-now waits for the keeper to set, and a restorer drawn with less wiring on
-``on`` cured it but broke the lockout latch at the on-state supply, so it was
-not kept (doc/failures.rst, entries 32 to 34). This stays open.
+At 1.32 V the powered 1 A pulse is now held at every sign-off corner and at
+fs_hot, fs_cold and sf_cold by the row function_hv, and peaks at 2.52 V at
+fs_hot, the crossing that read 2.805 V while the 40 um pull-down held the
+gate (doc/crossings.rst). Bench pulse_powered stopped at that crossing with a
+time step too small, so the crossing has no figure of its own from it
+(doc/failures.rst, entry 38).
 
 The model's fault array_half stops the loop that types out the clamp units at
 the middle of the row, as a wrong loop bound would. It is a slip rather than

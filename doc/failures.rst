@@ -455,3 +455,14 @@ L = 0.13 to 1 um, which moves the trip lower on the decaying ``dly``, and
 the gate at the onset fell to at most 55 mV (ss_cold) in runs of the release
 bench behind 24 ohm on a copy of the extraction. A 4 um to 8 um NMOS on
 ``dly`` did as much but added 50 nA of standby current at ff_hot_rcmax.
+
+38 Time step too small in pulse_powered at fs_hot (open)
+=========================================================
+
+The crossings run of the 2 um gate pull-down stopped ``pulse_powered`` at
+fs_hot with "Timestep too small" at 111.65 us, 1.65 us after its 1 A pulse
+began, on node ``vdd`` of the clamp under the pulse, while it was on. Like
+entries 30 and 33 it is numerical. The same pulse on the same supply in
+bench ``pulse_hv`` peaks at 2.52 V there, and the sf_cold crossing, which
+entry 33 left without a figure, now gives 2.31 V. The crossing has no
+pulse_powered figure.

@@ -73,7 +73,7 @@ from the bench `model`, which fits the model to block simulations at each
 corner and runs the whole clamp under the pulse of pulse_1a beside it. Each
 1 A pulse comes from a 50 ohm TLP line stepped 52.5 V above its rest level
 (0 V unpowered, VDD on a powered clamp), with a linear rise. Rows
-from `function_hv` down are the project's own, and rows with rsrc sweep
+from `refires_ontime_fast` down are the project's own, and rows with rsrc sweep
 the source resistance of the release bench (0.2, 1, 2, 4, 8 and 24 ohm). The
 corner sf_hot (slow NMOS, fast PMOS, 1.32 V, 125 C) is added to the five locked
 corners, because the crossings run found the start-up of the gate worst there
@@ -88,30 +88,31 @@ first-order rerun.
 
 | Row                               | Limit    | Unit | Worst    | Corner                | Source    | Status      |
 |-----------------------------------|----------|------|----------|-----------------------|-----------|-------------|
-| idd_typ_std                       | <= 200   | nA   | 6.09     | tt                    | extracted | met         |
-| idd_typ_fast                      | <= 200   | nA   | 5.54     | tt                    | extracted | met         |
-| idd_hot_std                       | <= 5000  | nA   | 876      | ff_hot_rcmax          | extracted | met         |
-| idd_hot_fast                      | <= 5000  | nA   | 868      | ff_hot_rcmax          | extracted | met         |
-| idd_hot_std_stretch               | <= 1000  | nA   | 876      | ff_hot_rcmax          | extracted | stretch met |
-| idd_hot_fast_stretch              | <= 1000  | nA   | 868      | ff_hot_rcmax          | extracted | stretch met |
+| idd_typ_std                       | <= 200   | nA   | 4.90     | tt                    | extracted | met         |
+| idd_typ_fast                      | <= 200   | nA   | 4.35     | tt                    | extracted | met         |
+| idd_hot_std                       | <= 5000  | nA   | 861      | ff_hot_rcmax          | extracted | met         |
+| idd_hot_fast                      | <= 5000  | nA   | 853      | ff_hot_rcmax          | extracted | met         |
+| idd_hot_std_stretch               | <= 1000  | nA   | 861      | ff_hot_rcmax          | extracted | stretch met |
+| idd_hot_fast_stretch              | <= 1000  | nA   | 853      | ff_hot_rcmax          | extracted | stretch met |
 | peak_1a_std                       | <= 2.8   | V    | 2.06     | ss_hot                | extracted | met         |
 | peak_1a_fast                      | <= 2.8   | V    | 2.06     | ss_hot                | extracted | met         |
-| peak_vf_std                       | <= 3.3   | V    | 2.91     | ss_hot                | extracted | stretch met |
-| peak_vf_fast                      | <= 3.3   | V    | 2.92     | ss_hot                | extracted | stretch met |
+| peak_vf_std                       | <= 3.3   | V    | 2.90     | ss_hot                | extracted | stretch met |
+| peak_vf_fast                      | <= 3.3   | V    | 2.90     | ss_hot                | extracted | stretch met |
 | ontime_fast                       | 0.3 to 3 | us   | 2.60     | ss_cold               | extracted | met         |
 | ontime_std                        | 1 to 10  | us   | 2.00     | ff_hot                | extracted | met         |
-| ramp_fast                         | <= 1     | mA   | 0.330    | ss_cold               | extracted | met         |
-| ramp_fast_mismatch                | <= 1     | mA   | 0.195    | tt sample 19          | extracted | met         |
-| function_tt                       | <= 2.8   | V    | 2.65     | tt                    | extracted | met         |
-| release_tt                        | <= 0.2   | uA   | 0.00610  | tt                    | extracted | met         |
-| function                          | <= 2.8   | V    | 2.73     | sf_hot                | extracted | met         |
-| release                           | <= 5     | uA   | 0.876    | ff_hot_rcmax          | extracted | met         |
+| ramp_fast                         | <= 1     | mA   | 0.134    | ss_cold               | extracted | met         |
+| ramp_fast_mismatch                | <= 1     | mA   | 0.111    | tt sample 5           | extracted | met         |
+| function_tt                       | <= 2.8   | V    | 2.42     | tt                    | extracted | met         |
+| release_tt                        | <= 0.2   | uA   | 0.00490  | tt                    | extracted | met         |
+| function                          | <= 2.8   | V    | 2.52     | sf_hot                | extracted | met         |
+| release                           | <= 5     | uA   | 0.861    | ff_hot_rcmax          | extracted | met         |
 | startup_std                       | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
 | startup_fast                      | <= 100   | mV   | 44.4     | ss_cold               | extracted | met         |
-| model_peak_1a                     | <= 10    | %    | 8.17     | tt                    | model     | met         |
+| model_peak_1a                     | <= 10    | %    | 8.04     | tt                    | model     | met         |
 | refires_ontime_fast               | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_ontime_std                | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_powered                   | <= 0     |      | 0        | every run             | extracted | met         |
+| function_hv                       | <= 2.8   | V    | 2.65     | ss_cold               | extracted | met         |
 | refires_release_std               | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_release_fast              | <= 0     |      | 0        | every run             | extracted | met         |
 | refires_release_std_mismatch      | <= 0     |      | 0        | every run             | extracted | met         |
@@ -122,33 +123,33 @@ first-order rerun.
 | release_lag_powered_fast          | <= 150   | mV   | 38.8     | ss_cold rsrc=24       | extracted | met         |
 | gate_fall_std                     | >= 0.29  | us   | 1.36     | ss_cold rsrc=8        | extracted | met         |
 | gate_fall_fast                    | >= 0.29  | us   | 1.36     | ss_cold rsrc=8        | extracted | met         |
-| gate_hold_std                     | <= 0.1   | V    | 0.00758  | ss_cold rsrc=24       | extracted | met         |
-| gate_hold_fast                    | <= 0.1   | V    | 0.00765  | ss_cold rsrc=24       | extracted | met         |
-| second_pulse_std                  | <= 2.8   | V    | 2.72     | sf_hot                | extracted | met         |
-| second_pulse_fast                 | <= 2.8   | V    | 2.72     | sf_hot                | extracted | met         |
-| pulse_sweep_std                   | <= 2.8   | V    | 2.26     | sf_hot                | extracted | met         |
+| gate_hold_std                     | <= 0.1   | V    | 0.0554   | ss_cold rsrc=24       | extracted | met         |
+| gate_hold_fast                    | <= 0.1   | V    | 0.0554   | ss_cold rsrc=24       | extracted | met         |
+| second_pulse_std                  | <= 2.8   | V    | 2.48     | sf_hot                | extracted | met         |
+| second_pulse_fast                 | <= 2.8   | V    | 2.47     | sf_hot                | extracted | met         |
+| pulse_sweep_std                   | <= 2.8   | V    | 2.25     | sf_hot                | extracted | met         |
 | pulse_sweep_firings_std           | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_fast                  | <= 2.8   | V    | 2.36     | ff_hot                | extracted | met         |
+| pulse_sweep_fast                  | <= 2.8   | V    | 2.25     | sf_hot                | extracted | met         |
 | pulse_sweep_firings_fast          | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.17     | ff_hot_rcmax sample 3 | extracted | met         |
+| pulse_sweep_std_mismatch          | <= 2.8   | V    | 2.15     | ff_hot_rcmax sample 9 | extracted | met         |
 | pulse_sweep_firings_std_mismatch  | <= 2     |      | 2.00     | every run             | extracted | met         |
-| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.35     | ff_hot_rcmax sample 5 | extracted | met         |
+| pulse_sweep_fast_mismatch         | <= 2.8   | V    | 2.23     | ff_hot_rcmax sample 9 | extracted | met         |
 | pulse_sweep_firings_fast_mismatch | <= 2     |      | 2.00     | every run             | extracted | met         |
-| on_peak                           | <= 100   | mV   | 42.6     | ss_cold               | extracted | met         |
-| glitch_step_fast                  | <= 1     | mA   | 0.00682  | ff_hot_rcmax          | extracted | met         |
-| glitch_step_std                   | <= 1     | mA   | 0.00694  | ff_hot_rcmax          | extracted | met         |
-| glitch_step_fast_mismatch         | <= 1     | mA   | 0.00677  | ff_hot sample 16      | extracted | met         |
-| glitch_step_std_mismatch          | <= 1     | mA   | 0.00697  | ff_hot sample 19      | extracted | met         |
-| glitch_brown_fast                 | <= 1     | mA   | 0.133    | ss_cold               | extracted | met         |
-| glitch_brown_std                  | <= 1     | mA   | 0.00534  | ss_cold               | extracted | met         |
-| glitch_mode_up                    | <= 1     | mA   | 0.0210   | ss_cold               | extracted | met         |
-| glitch_mode_down                  | <= 1     | mA   | 0.0999   | ff_hot                | extracted | met         |
+| on_peak                           | <= 100   | mV   | 46.7     | ss_cold               | extracted | met         |
+| glitch_step_fast                  | <= 1     | mA   | 0.0223   | ff_hot_rcmax          | extracted | met         |
+| glitch_step_std                   | <= 1     | mA   | 0.0224   | ff_hot_rcmax          | extracted | met         |
+| glitch_step_fast_mismatch         | <= 1     | mA   | 0.0175   | ff_hot sample 13      | extracted | met         |
+| glitch_step_std_mismatch          | <= 1     | mA   | 0.0176   | ff_hot sample 4       | extracted | met         |
+| glitch_brown_fast                 | <= 1     | mA   | 0.0858   | ss_cold               | extracted | met         |
+| glitch_brown_std                  | <= 1     | mA   | 0.00441  | ff_hot_rcmax          | extracted | met         |
+| glitch_mode_up                    | <= 1     | mA   | 0.0211   | ss_cold               | extracted | met         |
+| glitch_mode_down                  | <= 1     | mA   | 0.101    | ff_hot                | extracted | met         |
 | glitch_mode_release               | <= 1     | mA   | 4.35e-05 | ss_cold               | extracted | met         |
-| model_leak                        | <= 25    | %    | 3.67     | ss_hot                | model     | met         |
+| model_leak                        | <= 25    | %    | 4.72     | ss_hot                | model     | met         |
 | model_peak_std                    | <= 2.8   | V    | 2.11     | sf_hot                | model     | met         |
 | model_peak_fast                   | <= 2.8   | V    | 2.11     | sf_hot                | model     | met         |
-| ramp_std                          | <= 20    | us   | 3.87     | ff_hot_rcmax          | extracted | met         |
-| ramp_fast_min                     | <= 1     | us   | 0.157    | ff_hot_rcmax          | extracted | met         |
+| ramp_std                          | <= 20    | us   | 3.81     | ff_hot_rcmax          | extracted | met         |
+| ramp_fast_min                     | <= 1     | us   | 0.196    | ff_hot_rcmax          | extracted | met         |
 
 The stretch rows peak_vf_std and peak_vf_fast hold on the unpowered clamp. A
 clamp powered behind 24 ohm misses their 3.3 V.
