@@ -232,13 +232,15 @@ clocked logic (the mode decode is two static inverters), so the check's logic
 items (self-checking logic bench, reset test and place-and-route flow) have
 nothing to act on and do not apply.
 
-The last whole run of `.ci/run`, in a fresh clone of 00953fd with an empty
-HOME, passed in 778 s (12 min 58 s) on 8 cores, with `make sim` first and then
-`make test`, which now also signs off the macro. The whole-clamp sign-off took
-468 s for its rows and 79 s for its planted faults, and the processor time of
-every process that the run started was 4362 s, each ngspice run on one
-thread. Runs of 767b37a and 465d1ba took 655 and 849 s, so the time of a
-whole run varies by about a quarter on this machine.
+The last whole run of `.ci/run`, in a fresh clone of 299a763 with an empty
+HOME, passed in 1837 s (30 min 37 s) on 8 cores, with `make sim` first and
+then `make test`, every configuration at SIGNOFF PASS and the datasheet
+tables in agreement. The processor time of every process that the run
+started was 10435 s, each ngspice run on one thread, against 4362 s for the
+run of 00953fd. Each bench took 2.3 to 2.9 times its time in doc/profile.rst,
+and the glitch deck at tt, run alone once more after it, took 45.6 s on the
+clamp of ee15df5 and 47.5 s on this one, so most of the growth was the
+machine's speed that day rather than the circuit.
 doc/profile.rst gives the time of the run of 767b37a by
 configuration and bench, from `make profile`, which .ci/run prints at its end.
 
