@@ -40,25 +40,29 @@ R2    ontime at ff_hot_rcmax: the         High      Lockout in the restorer, rew
       release step re-sets the latch and            R9 to R12 describe                     release bench, refires rows at   and release at every corner.
       the clamp chatters unseen                                                            every corner
 R3    pulse_powered with a 1 ohm supply   High      Supply through 24 ohm, TLP line        gate_tied_low fault against      Met. function_tt 2.42 V and release_tt
-R4    passes with a dead clamp ramp_fast  High      resting at VDD, idd_after of both      function_tt ramp_fast on_peak    0.0049 uA at tt. The fault is caught. Met
-R5    at ff_hot_rcmax: the latch powers   Medium    sources Capacitive preset of the       row, glitch brown-out rows,      on the whole clamp, on_peak at most 46.7
-R6    up set near 0.26 V idd start-up     High      keeper, and the set current held       set-trip sweep (``make set-      mV (ss_cold), no glitch case fires. The 40
-R7    rows read the gate only at the end  Medium    below the keeper at every VDD Peak of  trip``) preset_reversed fault    % lag budget of the sweep is open below
-R8    Powered clamp at ss_cold pulls the  Low High  the gate over the whole ramp and       against startup_std              0.15 V at ff_hot_rcmax (doc/set_trip.rst,
-R9    timer supply below its working                hold, limit 100 mV Array threshold     pulse_powered and release at     run again on this revision). Met. Start-up
-      level Model delay taken at the                above the lowest supply of the timer,  every corner behind up to 24     peak at most 44.4 mV (ss_cold). The fault
-      corner supply No bench for the                vdd_on_min_v printed Delay of the      ohm model_peak_1a at every       is caught. Met. vdd_on_min_v 0.67 V
-      fastest ramp in standard mode                 gate path measured against VDD on a    corner, model fault array_half   (release behind 24 ohm) at the lowest,
-      ontime at ff_hot_rcmax, standard              ramping supply ramp_std, a bisection   ramp_std_min_us at every         release met at every corner. Met. Peak
-      mode: the trip stage has no                   on the ramp time Schmitt trigger on    corner, held to 20 us release    error at most 8.04 % (tt). The fault
-      hysteresis, the reset is weak and             ``tmr`` with its lower threshold at    bench, 0.2 to 24 ohm in both     array_half is caught. Met. 1.88 us
-      a few-ohm source refires the clamp            0.16 to 0.19 of VDD, a reset-window    modes at every corner, 20        (ff_hot) to 3.81 us (ff_hot_rcmax). Fast
-                                                    latch driven at full swing, the        mismatch samples at              mode 0.095 to 0.196 us. Met. refires 0 in
-                                                    window ending only once the latch has  ff_hot_rcmax and ss_cold         every release run and all 240 mismatch
-                                                    let go                                                                  samples (1, 4 and 24 ohm at ff_hot_rcmax
-                                                                                                                            and ss_cold). The reset-window latch of
-                                                                                                                            the fix was replaced by the reset pulse of
-                                                                                                                            R14.
+      passes with a dead clamp                      resting at VDD, idd_after of both      function_tt                      0.0049 uA at tt. The fault is caught.
+                                                    sources
+R4    ramp_fast at ff_hot_rcmax: the      High      Capacitive preset of the keeper, and   ramp_fast on_peak row, glitch    Met on the whole clamp, on_peak at most
+      latch powers up set near 0.26 V               the set current held below the keeper  brown-out rows, set-trip sweep   46.7 mV (ss_cold), no glitch case fires.
+                                                    at every VDD                           (``make set-trip``)              The 40 % lag budget of the sweep is open
+                                                                                                                            below 0.15 V at ff_hot_rcmax
+                                                                                                                            (doc/set_trip.rst, run again on this
+                                                                                                                            revision).
+R5    idd start-up rows read the gate     Medium    Peak of the gate over the whole ramp   preset_reversed fault against    Met. Start-up peak at most 44.4 mV
+      only at the end                               and hold, limit 100 mV                 startup_std                      (ss_cold). The fault is caught.
+R6    Powered clamp at ss_cold pulls the  High      Array threshold above the lowest       pulse_powered and release at     Met. vdd_on_min_v 0.67 V (release behind
+      timer supply below its working                supply of the timer, vdd_on_min_v      every corner behind up to 24     24 ohm) at the lowest, release met at
+      level                                         printed                                ohm                              every corner.
+R7    Model delay taken at the corner     Medium    Delay of the gate path measured        model_peak_1a at every corner,   Met. Peak error at most 8.04 % (tt). The
+      supply                                        against VDD on a ramping supply        model fault array_half           fault array_half is caught.
+R8    No bench for the fastest ramp in    Low       ramp_std, a bisection on the ramp      ramp_std_min_us at every         Met. 1.88 us (ff_hot) to 3.81 us
+      standard mode                                 time                                   corner, held to 20 us            (ff_hot_rcmax). Fast mode 0.095 to 0.196
+                                                                                                                            us.
+R9    ontime at ff_hot_rcmax, standard    High      Schmitt trigger on ``tmr`` with its    release bench, 0.2 to 24 ohm in  Met. refires 0 in every release run and
+      mode: the trip stage has no                   lower threshold at 0.16 to 0.19 of     both modes at every corner, 20   all 240 mismatch samples (1, 4 and 24 ohm
+      hysteresis, the reset is weak and             VDD, a reset-window latch driven at    mismatch samples at              at ff_hot_rcmax and ss_cold). The
+      a few-ohm source refires the clamp            full swing, the window ending only     ff_hot_rcmax and ss_cold         reset-window latch of the fix was replaced
+                                                    once the latch has let go                                               by the reset pulse of R14.
 R10   A second 1 A pulse 2 us after a     High      The keeper is reset only for a window  pulse_powered second pulse 1 us  Superseded by R14, which found a second
       release, during the lockout, was              of about ten ``detb`` time constants   after the first firing ends, in  pulse inside the window unclamped. The
       not clamped (5.0 V, four firings)             (0.20 us at ff_hot to 0.62 us at       each mode, held to 2.8 V         window is gone. The second pulse of
