@@ -269,19 +269,29 @@ def decks_at(corner):
     return DECKS_AT.get(corner, list(DECKS))
 
 
-def jobs_for(setting, units):
+def candidate_jobs(setting, candidates, edit, kinds, text_of):
+    """One job (candidate, deck, deck text, folder) for every deck of kinds
+    on every candidate, whose cells netlist edit(cells, candidate, where)
+    writes into a folder of the candidate's own."""
     cells = setting["netlist"].read_text()
     jobs = []
-    for candidate in CANDIDATES:
+    for candidate in candidates:
         own = dict(setting)
         folder = Path(setting["dir"]) / candidate
         folder.mkdir(parents=True, exist_ok=True)
         own["netlist"] = folder / "cells.spice"
-        own["netlist"].write_text(variant(cells, candidate, units, setting["netlist"]))
-        for kind in decks_at(setting["corner"]):
+        own["netlist"].write_text(edit(cells, candidate, setting["netlist"]))
+        for kind in kinds:
             # each deck in a folder of its own, since two write release.txt
-            jobs.append((candidate, kind, deck_text(kind, own), folder / kind))
+            jobs.append((candidate, kind, text_of(kind, own), folder / kind))
     return jobs
+
+
+def jobs_for(setting, units):
+    def edit(cells, candidate, where):
+        return variant(cells, candidate, units, where)
+    return candidate_jobs(setting, CANDIDATES, edit, decks_at(setting["corner"]),
+                          deck_text)
 
 
 def run_all(jobs, read=run_figures, workers=WORKERS):

@@ -180,17 +180,8 @@ def run_figures(kind, stdout, folder, where):
 
 
 def jobs_for(setting):
-    cells = setting["netlist"].read_text()
-    jobs = []
-    for candidate in CANDIDATES:
-        own = dict(setting)
-        folder = Path(setting["dir"]) / candidate
-        folder.mkdir(parents=True, exist_ok=True)
-        own["netlist"] = folder / "cells.spice"
-        own["netlist"].write_text(variant(cells, candidate, setting["netlist"]))
-        for kind in decks_at(setting["corner"]):
-            jobs.append((candidate, kind, deck_text(kind, own), folder / kind))
-    return jobs
+    return coupling.candidate_jobs(setting, CANDIDATES, variant,
+                                   decks_at(setting["corner"]), deck_text)
 
 
 # ============================================================================
